@@ -1,0 +1,25 @@
+* Crehold bench fixture
+
+.include spice/fliparound.spice
+.include spice/crehold.spice
+
+* supplies and bench references
+* The bench current has its own supply, so it does not count in the IP's vdd current.
+vground vss 0 0
+vreference vbench 0 {vdd}
+iref vbench ibias 10u
+vcommon vcm 0 0.9
+
+* device under test
+xdut vdd vss clk hold_req atest_en atest_sel ibias vcm vin vout atest crehold
+
+* input source, 1 kOhm
+rsource source vin 1k
+
+* clock driver
+rclock clock clk 50
+
+* SAR-DAC load and tester
+xdac vout vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+ctester atest vss 10p
+rtester atest vss 10meg

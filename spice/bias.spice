@@ -1,0 +1,16 @@
+* Crehold bias
+
+.subckt bias ibias vbn vdd vss
+
+* diode, one unit of the OTA tail
+xdiode ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* filter vbn, about 30 ns
+* Keep the time constant under 50 ns, because a slower vbn starves the tail for microseconds after power-up.
+xfilter ibias vbn vss sky130_fd_pr__res_high_po w=0.69 l=30
+xhold vbn vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+* wire estimates
+cwibias ibias vss 10f
+cwvbn vbn vss 20f
+.ends bias

@@ -1,0 +1,86 @@
+* Crehold symmetric OTA
+
+* PMOS composite
+.subckt pcomposite d g s
+* composite load m=9
+* 0.5 um units keep the mirror pole near 7 MHz at ss_hot, where the Rz zero takes it
+* 60 um units give if near 4 at 125 C and VSG under 1.25 V at ss_cold
+xloads mid g s s sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xloadd1 d g mid s sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xloadd2 d g mid s sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xloadd3 d g mid s sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xloadd4 d g mid s sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xloadd5 d g mid s sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xloadd6 d g mid s sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xloadd7 d g mid s sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xloadd8 d g mid s sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xloadd9 d g mid s sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+cwmid mid s 5f
+.ends pcomposite
+
+* NMOS composite
+.subckt ncomposite d g s
+* composite sink m=5
+* 3 um units hold the gain at vout = 0.5 V with 0.5 V of headroom
+xsinks mid g s s sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xsinkd1 d g mid s sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xsinkd2 d g mid s sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xsinkd3 d g mid s sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xsinkd4 d g mid s sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xsinkd5 d g mid s sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+cwmid mid s 3f
+.ends ncomposite
+
+.subckt ota inp inn out vbn vdd vss
+
+* input pair, if near 1 at 25 uA a side
+* not degenerated, because A0 falls with any Gm it gives up
+xpairp1 n1 inp tail vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xpairp2 n1 inp tail vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xpairp3 n1 inp tail vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xpairp4 n1 inp tail vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xpairn1 n2 inn tail vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xpairn2 n2 inn tail vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xpairn3 n2 inn tail vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xpairn4 n2 inn tail vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+
+* tail, five units of the bias diode
+xtail1 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail2 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail3 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail4 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail5 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* PMOS diode loads
+xloadp n1 n1 vdd pcomposite
+xloadn n2 n2 vdd pcomposite
+
+* PMOS outputs, 1:3 as repeated composites
+xsourcep1 out n1 vdd pcomposite
+xsourcep2 out n1 vdd pcomposite
+xsourcep3 out n1 vdd pcomposite
+xsourcen1 n3 n2 vdd pcomposite
+xsourcen2 n3 n2 vdd pcomposite
+xsourcen3 n3 n2 vdd pcomposite
+
+* NMOS mirror 1:1 at 75 uA
+xmirror1 n3 n3 vss ncomposite
+xmirror2 n3 n3 vss ncomposite
+xmirror3 n3 n3 vss ncomposite
+xsink1 out n3 vss ncomposite
+xsink2 out n3 vss ncomposite
+xsink3 out n3 vss ncomposite
+
+* compensation at the output
+* Rz puts a zero near the mirror poles, about 8 MHz, which buys back the phase that
+* the 0.5 um PMOS units cost. The OTA's crossover is set by Cc alone.
+xcc out cz sky130_fd_pr__cap_mim_m3_1 w=112 l=112
+xrz cz vss vss sky130_fd_pr__res_high_po w=5.73 l=13
+
+* wire estimates
+cwcz cz vss 20f
+cwn1 n1 vss 30f
+cwn2 n2 vss 30f
+cwn3 n3 vss 20f
+cwtail tail vss 10f
+.ends ota
