@@ -3,7 +3,7 @@
 * PMOS composite
 .subckt pcomposite d g s
 * composite load m=9
-* 0.5 um units keep the mirror pole near 7 MHz at ss_hot, where the Rz zero takes it
+* 0.5 um units put the mirror pole near 13 MHz at ss_hot, where the Rz zero takes it
 * 60 um units give if near 4 at 125 C and VSG under 1.25 V at ss_cold
 xloads mid g s s sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
 xloadd1 d g mid s sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
@@ -72,9 +72,10 @@ xsink2 out n3 vss ncomposite
 xsink3 out n3 vss ncomposite
 
 * compensation at the output
-* Rz puts a zero near the mirror poles, about 8 MHz, which buys back the phase that
-* the 0.5 um PMOS units cost. The OTA's crossover is set by Cc alone.
-xcc out cz sky130_fd_pr__cap_mim_m3_1 w=112 l=112
+* 16 pF sets the crossover near 9 MHz at ss_hot, because more Cc slows the 0.4 V hold step past 200 ns
+* Rz, about 800 Ohm, puts a zero near 12 MHz on the two mirror poles
+* A larger Rz leaves a slow doublet in the hold step
+xcc out cz sky130_fd_pr__cap_mim_m3_1 w=89.5 l=89.5
 xrz cz vss vss sky130_fd_pr__res_high_po w=5.73 l=13
 
 * wire estimates
