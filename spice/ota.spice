@@ -21,13 +21,14 @@ cwmid mid s 5f
 * NMOS composite
 .subckt ncomposite d g s
 * composite sink m=5
-* 3 um units hold the gain at vout = 0.5 V with 0.5 V of headroom
-xsinks mid g s s sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xsinkd1 d g mid s sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xsinkd2 d g mid s sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xsinkd3 d g mid s sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xsinkd4 d g mid s sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xsinkd5 d g mid s sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* 1.5 um units keep the NMOS mirror pole above twice the crossover
+* Longer units add gain at vout = 0.5 V but cost the phase margin in track
+xsinks mid g s s sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsinkd1 d g mid s sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsinkd2 d g mid s sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsinkd3 d g mid s sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsinkd4 d g mid s sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsinkd5 d g mid s sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 cwmid mid s 3f
 .ends ncomposite
 
