@@ -25,13 +25,11 @@ vinput source 0 pwl(0 0.9
 + 4800n 0.6 4805n 1.2
 + 5300n 1.2 5305n 1.0)
 
-.save v(vout) v(vin) v(source) i(vsupply) v(xdut.vbn) v(xdut.p1e) v(xdut.p1) v(xdut.p2)
-+ v(xdut.xsampler.xsin.g) v(xdut.xsampler.xsrst.g) v(xdut.xsampler.xsflip.g)
-+ v(xdut.xsampler.xsin.top) v(xdut.xsampler.xsrst.top) v(xdut.xsampler.xsflip.top)
-+ v(xdut.xsampler.xsin.bot) v(xdut.xsampler.xsrst.bot) v(xdut.xsampler.xsflip.bot)
-
 .control
 tran 0.2n 6000n 0 1n
+
+* write every node for the stress check
+write stress.raw
 
 * held samples
 let inputs = vector(8)

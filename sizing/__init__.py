@@ -1,0 +1,1 @@
+"""Crehold inversion-level sizing"""

@@ -1,0 +1,23 @@
+* Gate sweep of composites
+$header
+.option num_threads=1
+.option reltol=1e-5 abstol=1e-15
+
+* sweep control and supplies
+vdd vdd 0 $vdd
+vctl ctl 0 0
+egn gn 0 ctl 0 1
+egp vdd gp ctl 0 1
+vdn dn 0 0.9
+vdp vdd dp 0.9
+
+* composites with source current sense
+$devices
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+$sweeps
+.endc
+.end

@@ -1,0 +1,107 @@
+* Crehold phase generator
+
+* complementary output driver
+.subckt phasegen_driver a out outb vdd vss
+* invert for the true output
+xmip mb a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmin mb a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* pass the complement through an on gate to match one inverter delay
+xmtn a vdd m vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtp a vss m vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* align m and mb
+* weak cross-coupled pair, it only pulls the two edges together
+xmkp1 mb m vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmkn1 mb m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmkp2 m mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmkn2 m mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* output stages
+* 170 fF in under 1 ns at ss_cold
+xmop out mb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmon out mb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmobp outb m vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmobn outb m vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* wire estimates
+cwm m vss 2f
+cwmb mb vss 2f
+.ends phasegen_driver
+
+.subckt phasegen clk hold_req p1e p1eb p1 p1b p2 p2b vdd vss
+* gate track with the hold request
+xmhp hold_b hold_req vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmhn hold_b hold_req vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmtp1 trk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtp2 trk_b hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtn1 trk_b clk trk_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtn2 trk_n hold_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* drive p1e from track
+* the driver's true output follows trk_b, so the two outputs swap here
+xdrve trk_b p1eb p1e vdd vss phasegen_driver
+
+* charge the reset delay in track
+xmrp rc_top trk_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xr1 rc_top rc_1 vss sky130_fd_pr__res_high_po w=0.35 l=77
+xr2 rc_1 rc_2 vss sky130_fd_pr__res_high_po w=0.35 l=77
+xr3 rc_2 rc_3 vss sky130_fd_pr__res_high_po w=0.35 l=77
+xr4 rc_3 rc_4 vss sky130_fd_pr__res_high_po w=0.35 l=77
+xr5 rc_4 rc_5 vss sky130_fd_pr__res_high_po w=0.35 l=77
+xr6 rc_5 delay vss sky130_fd_pr__res_high_po w=0.35 l=77
+xcd delay vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+
+* empty the delay in hold
+xmrn delay trk_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* detect the delay threshold
+* strong pfet against a long nfet puts the threshold where it offsets the RC corners
+xmdp delay_b delay vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdn delay_b delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsp reset_done delay_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmsn reset_done delay_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* acquire window from p1e and the reset delay
+xmap1 acq_b p1e vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmap2 acq_b reset_done vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xman1 acq_b p1e acq_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xman2 acq_n reset_done vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmip acq acq_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmin acq acq_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* p1 after p2 has fallen
+xm1p1 g1_n acq_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm1p2 g1 p2 g1_n vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm1n1 g1 acq_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm1n2 g1 p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdrv1 g1 p1 p1b vdd vss phasegen_driver
+
+* p2 after p1 has fallen
+xm2p1 g2_n acq vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2p2 g2 p1 g2_n vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2n1 g2 acq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm2n2 g2 p1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdrv2 g2 p2 p2b vdd vss phasegen_driver
+
+* wire estimates
+cwhold hold_b vss 2f
+cwtrk trk_b vss 4f
+cwtrkn trk_n vss 1f
+cwtop rc_top vss 1f
+cwr1 rc_1 vss 1f
+cwr2 rc_2 vss 1f
+cwr3 rc_3 vss 1f
+cwr4 rc_4 vss 1f
+cwr5 rc_5 vss 1f
+cwdelay delay vss 2f
+cwdelayb delay_b vss 2f
+cwdone reset_done vss 2f
+cwacqb acq_b vss 3f
+cwacqn acq_n vss 1f
+cwacq acq vss 2f
+cwg1 g1 vss 2f
+cwg1n g1_n vss 1f
+cwg2 g2 vss 2f
+cwg2n g2_n vss 1f
+.ends phasegen

@@ -1,0 +1,22 @@
+"""Kit characterisation tests"""
+
+import shutil
+
+import pytest
+
+from sizing import characterise
+
+pytestmark = [pytest.mark.ngspice,
+              pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")]
+
+
+def test_typical_corner_parameters():
+    corner_name, result = characterise.characterise_corner("tt")
+    nfet = result["nfet_01v8"]["1.0"]
+    pfet = result["pfet_01v8"]["1.0"]
+    print(f"nfet n={nfet['n']:.3f} ISQ={nfet['isq'] * 1e9:.0f} nA, pfet n={pfet['n']:.3f} ISQ={pfet['isq'] * 1e9:.0f} nA")
+    assert 1.1 < nfet["n"] < 1.8
+    assert 150e-9 < nfet["isq"] < 500e-9
+    assert 1.1 < pfet["n"] < 2.3
+    assert 50e-9 < pfet["isq"] < 300e-9
+    assert nfet["isq"] > pfet["isq"]
