@@ -19,7 +19,7 @@ vinput source 0 1.3
 .save v(vout) v(xdut.x)
 
 .control
-tran 0.5n 9500n 0 2n
+tran 0.05n 9500n 0 0.1n
 
 * held output from 230 ns into the hold to its end
 meas tran held_start find v(vout) at=2000n

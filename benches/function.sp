@@ -26,7 +26,7 @@ vinput source 0 pwl(0 0.9
 + 5300n 1.2 5305n 1.0)
 
 .control
-tran 0.2n 6000n 0 1n
+tran 0.05n 6000n 0 0.1n
 
 * write every node for the stress check
 write stress.raw

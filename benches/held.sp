@@ -24,7 +24,7 @@ vinput source 0 pwl(0 0.9
 .save v(vout)
 
 .control
-tran 0.2n 12500n 0 1n
+tran 0.05n 12500n 0 0.1n
 
 * held values at 230 ns and 1230 ns of hold
 let inputs = vector(6)

@@ -68,12 +68,18 @@ meas tran y_settled when v(y)=$&target cross=last from=100n to=2100n
 let settle = (y_settled - en_up)*1e9
 echo "settle_ns = $&settle"
 
-* settle from 0.5 V to within 1 mV of 0.9 V, where the gate conducts least
-let target = 0.9 - 1e-3
+* settle from 0.5 V to within 1 mV of the final pin level near 0.9 V, where the gate conducts least
+meas tran y_final find v(y) at=7950n
+meas tran in0_final find v(in0) at=7950n
+let target = y_final - 1e-3
 meas tran en_up_mid when v(en)=$&half rise=1 from=5900n
-meas tran y_settled_mid when v(y)=$&target cross=last from=6000n to=8000n
+meas tran y_settled_mid when v(y)=$&target cross=last from=6000n to=7950n
 let settle_mid = (y_settled_mid - en_up_mid)*1e9
 echo "settle_mid_ns = $&settle_mid"
+
+* drop from in0 to the pin through the tester's 10 MOhm
+let pin_error = (in0_final - y_final)*1e3
+echo "pin_error_mv = $&pin_error"
 
 * step on in0 as the mux opens, at both ends of the range
 foreach opening 2100 4000

@@ -16,7 +16,7 @@ vinput source 0 0.9
 .save v(vout) v(xdut.vbn) v(xdut.xsampler.xsin.g) v(xdut.xsampler.xsrst.g) v(xdut.xsampler.xsflip.g)
 
 .control
-tran 0.2n 2000n 0 1n
+tran 0.05n 2000n 0 0.1n
 
 * third hold, after two full periods
 meas tran held find v(vout) at=1999n

@@ -20,7 +20,7 @@ vinput source 0 1.1
 .save v(vout)
 
 .control
-tran 0.2n 17500n 0 1n
+tran 0.05n 17500n 0 0.1n
 
 * report the tone and 32 held values for the fit
 echo "psrr tone 0.01 V peak at 437500 Hz"

@@ -1,4 +1,4 @@
-"""Supply rejection from held samples."""
+"""Supply rejection from held samples"""
 
 import math
 import os

@@ -18,7 +18,7 @@ vinput source 0 pwl(0 0.9 2300n 0.9 2305n 1.3 3800n 1.3 3805n 0.5)
 .save v(vout)
 
 .control
-tran 0.1n 6500n 0 0.5n
+tran 0.05n 6500n 0 0.1n
 
 * settling to 0.3 mV of the value 1 us later
 meas tran final_high find v(vout) at=4999n

@@ -2,8 +2,8 @@
 
 .subckt bias ibias vbn vdd vss
 
-* diode, one unit of the OTA tail
-xdiode ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* diode, one unit of the OTA tail, if near 3
+xdiode ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * filter vbn, about 30 ns
 * Keep the time constant under 50 ns, because a slower vbn starves the tail for microseconds after power-up.

@@ -31,6 +31,7 @@ cwmb mb vss 2f
 
 .subckt phasegen clk hold_req p1e p1eb p1 p1b p2 p2b vdd vss
 * gate track with the hold request
+* 2 um NAND keeps clk to p1e under 1.5 ns at ss_cold
 xmhp hold_b hold_req vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmhn hold_b hold_req vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmtp1 trk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -43,6 +44,7 @@ xmtn2 trk_n hold_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 xdrve trk_b p1eb p1e vdd vss phasegen_driver
 
 * charge the reset delay in track
+* about 460 kOhm and 0.25 pF, with the detector below, give 94 to 135 ns over the corners
 xmrp rc_top trk_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xr1 rc_top rc_1 vss sky130_fd_pr__res_high_po w=0.35 l=77
 xr2 rc_1 rc_2 vss sky130_fd_pr__res_high_po w=0.35 l=77
@@ -53,7 +55,8 @@ xr6 rc_5 delay vss sky130_fd_pr__res_high_po w=0.35 l=77
 xcd delay vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * empty the delay in hold
-xmrn delay trk_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* a long nfet empties 0.25 pF in about 30 ns, slow enough that the falling delay does not kick delay_b below vss
+xmrn delay trk_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * detect the delay threshold
 * strong pfet against a long nfet puts the threshold where it offsets the RC corners
@@ -63,6 +66,7 @@ xmsp reset_done delay_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as
 xmsn reset_done delay_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * acquire window from p1e and the reset delay
+* sense p1e at its load so that p1 can only fall after it, minimum logic
 xmap1 acq_b p1e vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmap2 acq_b reset_done vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xman1 acq_b p1e acq_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -71,6 +75,7 @@ xmip acq acq_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=
 xmin acq acq_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * p1 after p2 has fallen
+* 2 um series pfets set the gaps near 0.5 ns at ff_hot and 1.1 ns at ss_cold
 xm1p1 g1_n acq_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm1p2 g1 p2 g1_n vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm1n1 g1 acq_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

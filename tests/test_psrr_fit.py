@@ -1,4 +1,4 @@
-"""Supply rejection fit tests."""
+"""Supply rejection fit tests"""
 
 import math
 import subprocess

@@ -1,0 +1,96 @@
+Design review
+=============
+
+The plan was reviewed against the specification before any design work, by reading and
+hand calculation, and a second reading added two cases on test mode and on the extracted
+core. Each finding below has the failing case, its severity, the fix and the bench, row or
+test that covers it now. Figures come from the schematic at the corners that the row names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A degenerated pair leaves the class-A OTA short of gain. At ss_hot with vout at 1.3 V
+       the PMOS output composite has only 0.32 V across it, and the planned m = 3 to 5
+       composites gave 45 to 52 dB.
+     - Blocks the gain error row
+     - No degeneration, pair near if = 1. PMOS composites of m = 9 with 0.5 um units and
+       NMOS composites of m = 5 with 1.5 um units, with a res_high_po zero in series with Cc
+       (the plan's fallback). The Early voltage of the PMOS composite at 0.32 V and 125 C is
+       measured first by the sizing code.
+     - ``ota_gain`` (OTA bench, every corner), ``gain_error``, ``sizing.early`` and
+       ``doc/sizing-table.md``. ``ota_gain`` is still 0.4 dB short at ss_hot and is pending.
+   * - R2
+     - The mirror pole misses the crossover when it is budgeted from ``fT/(1+B)`` and
+       compared across corners. With 0.5 um PMOS units the pole sits near 1.3 ``fc``.
+     - Costs both phase-margin rows
+     - Each pole is compared with the crossover at the same corner, from the mirror node's
+       full capacitance. The PMOS pole is cancelled by the Rz zero, and the NMOS pole is kept
+       above twice the crossover.
+     - ``pm_track``, ``pm_hold`` (loop bench), ``ota_pole_nmos``, ``ota_phase_margin``
+   * - R3
+     - In hold X has no DC path, and a closed bootstrapped switch has none to its gate, so
+       an AC analysis at the operating point reads an open loop.
+     - Costs ``pm_hold`` at every corner
+     - The loop bench charges the bootstraps in a transient, then gives X and each boosted
+       gate a 100 MOhm path to the level found there. 10 GOhm failed at 125 C against
+       100 pA of leakage. Loop gain by double injection at X.
+     - ``loop_operating_point`` (X within 10 mV of vcm), ``pm_track``, ``pm_hold``
+   * - R4
+     - A switch closing across a full-scale step overstresses its oxide, up to 2.58 V on
+       S_in at ff_hot.
+     - Costs lifetime margin
+     - Track starts with a reset that ties vout, X and B before S_in closes. Boost at most
+       0.8 vdd. Each device's largest ``|VGS|``, ``|VGD|`` and ``|VDS|`` is checked, gate to
+       bulk not counted while the channel is on.
+     - ``function_stress``, ``switch_stress``, ``switch_boost``. Both stress rows are
+       pending, see ``signoff/pending``.
+   * - R5
+     - The first samples use empty bootstrap capacitors and a starved tail.
+     - Costs ``function`` and ``offset``
+     - Every deck starts with clk low and runs two full periods at final vdd before it
+       counts. The vbn filter is 30 ns. The function deck's vdd ramp ends 10 ns into the
+       first track and three samples are discarded.
+     - Function deck (prints vbn and the boost nodes at the first counted hold), offset deck
+   * - R6
+     - Settling was budgeted on a single pole. An underdamped loop at 8 MHz leaves only
+       1 ns of margin in the hold.
+     - Costs margin on ``held_error``
+     - Cc reduced to 16 pF so the crossover is near 9 MHz at ss_hot. The hold step is
+       measured on the whole circuit.
+     - ``hold_settling`` (at most 200 ns to 0.3 mV), ``held_error``
+   * - R7
+     - Test-mode outputs switched at the sampling instant disturb the sample. An
+       asynchronous reset during a stretched hold gives a runt track.
+     - Breaks the tester's reading of pedestal and droop
+     - ``atest_en`` and ``atest_sel`` change on the rising edge, the mux breaks before it
+       makes, and reset acts on ``hold_req`` only at a falling edge.
+     - Not built yet. The sequencer and its bench are pending (``sequencer`` in
+       ``signoff/pending``).
+   * - R8
+     - A bootstrap device at X would leak 0.2 to 0.6 nA at ff and 125 C.
+     - Risks droop
+     - S_rst's gate tracks vout, so only S_rst's main device and the OTA gate touch X.
+     - ``droop`` (prints the current into X), ``switch_leak``
+   * - T1
+     - The binding rows are judged on the schematic OTA. A 4 fF coupling from X to the
+       OTA output in the drawn core lies in parallel with Cs in hold and adds 0.2 % of gain
+       error with the same sign as the finite-gain error.
+     - Costs ``gain_error`` once drawn
+     - Run every binding-row bench with the extracted OTA and bias in place of their
+       schematics, against the same limits, once they are drawn.
+     - Not built yet. Listed as ``extracted-core`` in ``signoff/pending``.
+   * - T2
+     - In test mode ``atest_en`` stays high through track, so S_rst, vout and the mux tie
+       X to the tester's cable at every sampling instant. With 100 pF on the pin the
+       testmode deck gives errors up to 171 mV at tt.
+     - Gives the tester a false pedestal
+     - With vout selected, the sequencer registers ``hold_req`` into ``atest_en`` on the
+       rising clock edge, so the load is connected only inside a stretched hold.
+     - ``testmode_error`` (testmode deck, pending until the sequencer drives it)
