@@ -89,7 +89,7 @@ test that covers it now. Figures come from the schematic at the corners that the
    * - T2
      - In test mode ``atest_en`` stays high through track, so S_rst, vout and the mux tie
        X to the tester's cable at every sampling instant. With 100 pF on the pin the
-       testmode deck gives errors up to 171 mV at tt.
+       testmode deck gives errors of 168 to 188 mV over the four corners.
      - Gives the tester a false pedestal
      - With vout selected, the sequencer registers ``hold_req`` into ``atest_en`` on the
        rising clock edge, so the load is connected only inside a stretched hold.

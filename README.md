@@ -49,7 +49,7 @@ the benches drive these pins as it will. It must keep these rules.
 - `atest_en` and `atest_sel` change only on a rising clock edge, inside the reset.
 - With `vout` selected, `atest_en` is `hold_req` registered on the rising edge, so the tester's
   load is connected only inside a stretched hold. A 100 pF tester left on the pin through
-  track shifts the sample by up to 195 mV (testmode bench).
+  track shifts the sample by up to 188 mV (testmode bench).
 
 ## Results
 
