@@ -16,13 +16,24 @@ rhold hold_source hold_req 1k
 
 xdut clk hold_req p1e p1eb p1 p1b p2 p2b vdd vss phasegen
 
-* switch gates, 150 fF, and wire, 20 fF
-cp1e p1e vss 170f
-cp1eb p1eb vss 170f
-cp1 p1 vss 170f
-cp1b p1b vss 170f
-cp2 p2 vss 170f
-cp2b p2b vss 170f
+* load each phase pair with its real switch
+* The top level hangs one bootsw input and 20 fF of wire on each phase, not the 170 fF first
+* assumed. A heavier load slows the edges, which widens the gaps and hides the rail overshoot.
+vload load 0 0.9
+xloadrst load loadb1 p1e p1eb vdd vss bootsw
+xloadin load loadb2 p1 p1b vdd vss bootsw
+xloadflip load loadb3 p2 p2b vdd vss bootsw
+cloadb1 loadb1 vss 1p
+cloadb2 loadb2 vss 1p
+cloadb3 loadb3 vss 1p
+
+* wire estimates
+cp1e p1e vss 20f
+cp1eb p1eb vss 20f
+cp1 p1 vss 20f
+cp1b p1b vss 20f
+cp2 p2 vss 20f
+cp2b p2b vss 20f
 
 .control
 save vdd clk p1e p1eb p1 p1b p2 p2b vdd#branch

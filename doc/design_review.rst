@@ -21,18 +21,18 @@ test that covers it now. Figures come from the schematic at the corners that the
        composites gave 45 to 52 dB.
      - Blocks the gain error row
      - No degeneration, pair near if = 1. PMOS composites of m = 9 with 0.5 um units and
-       NMOS composites of m = 5 with 1.5 um units, with a res_high_po zero in series with Cc
+       NMOS composites of m = 7 with 1.5 um units, with a res_high_po zero in series with Cc
        (the plan's fallback). The Early voltage of the PMOS composite at 0.32 V and 125 C is
        measured first by the sizing code.
      - ``ota_gain`` (OTA bench, every corner), ``gain_error``, ``sizing.early`` and
-       ``doc/sizing-table.md``. ``ota_gain`` is still 0.4 dB short at ss_hot and is pending.
+       ``doc/sizing-table.md``. ``ota_gain`` is met by 0.1 dB at ss_hot.
    * - R2
      - The mirror pole misses the crossover when it is budgeted from ``fT/(1+B)`` and
        compared across corners. With 0.5 um PMOS units the pole sits near 1.3 ``fc``.
      - Costs both phase-margin rows
      - Each pole is compared with the crossover at the same corner, from the mirror node's
        full capacitance. The PMOS pole is cancelled by the Rz zero, and the NMOS pole is kept
-       above twice the crossover.
+       near twice the crossover.
      - ``pm_track``, ``pm_hold`` (loop bench), ``ota_pole_nmos``, ``ota_phase_margin``
    * - R3
      - In hold X has no DC path, and a closed bootstrapped switch has none to its gate, so

@@ -31,6 +31,11 @@ xlift a on bot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 xpgreset pg on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpgdown pg on bot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* cancel the edge coupling on pg
+* A device gated by onb with both ends on pg injects the opposite charge of the on-gated reset and
+* pull-down overlaps, so pg does not overshoot vdd at turn-on. 1.5 um cancels 0.42 + 1 um at ff.
+xpgbalance pg onb pg vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
 * discharge the gate into Cboot's bottom
 * The gate falls with the bottom plate, not against it, so neither is coupled below vss at
 * turn-off. The cascode at vdd keeps the boosted gate's swing off the pull-down's oxide.

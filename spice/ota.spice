@@ -20,15 +20,17 @@ cwmid mid s 5f
 
 * NMOS composite
 .subckt ncomposite d g s
-* composite sink m=5
-* 1.5 um units keep the NMOS mirror pole above twice the crossover
-* Longer units add gain at vout = 0.5 V but cost the phase margin in track
+* composite sink m=7
+* 1.5 um units keep the NMOS mirror pole near twice the crossover
+* m = 7 gives 55 dB at vout = 0.5 V and ss_hot, longer units cost phase margin in track
 xsinks mid g s s sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xsinkd1 d g mid s sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xsinkd2 d g mid s sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xsinkd3 d g mid s sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xsinkd4 d g mid s sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xsinkd5 d g mid s sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsinkd6 d g mid s sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsinkd7 d g mid s sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 cwmid mid s 3f
 .ends ncomposite
 

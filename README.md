@@ -54,24 +54,24 @@ the benches drive these pins as it will. It must keep these rules.
 ## Results
 
 All figures below come from the schematic with estimated wire loads (no block is drawn
-yet), in the `signoff run signoff/crehold.toml` of 2026-12-25 that the CI script runs. The
+yet), in a `signoff run signoff/crehold.toml` of 2026-12-25, as the CI script runs it. The
 limits are the specification's, and the worst corner is named. The full table, with every
 own row of the blocks, is `build/signoff/crehold/spec/table.md` after `make test`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| function_tt, function: largest held error (mV) | at most 14 | 4.43 | 3.59 | 3.78 | 5.64 | met |
-| held_error: end of hold against 1 us later (mV) | at most 1 | 0.001 | 0.011 | 0.075 | 0.064 | met |
-| gain_error (%) | at most 0.3 | 0.124 | 0.139 | 0.161 | 0.138 | met |
-| pm_track (deg) | at least 60 | 69.1 | 71.9 | 74.0 | 65.3 | met |
-| pm_hold (deg) | at least 60 | 71.7 | 74.6 | 77.2 | 67.2 | met |
-| psrr at 437.5 kHz (dB) | at least 30 | 44.5 | 44.9 | 45.8 | 43.1 | met |
-| offset, mean plus 3 sigma of 30 samples (mV) | within 12 | 3.98 | | | | met |
+| function_tt, function: largest held error (mV) | at most 14 | 4.67 | 3.55 | 3.80 | 5.88 | met |
+| held_error: end of hold against 1 us later (mV) | at most 1 | 0.002 | 0.010 | 0.073 | 0.064 | met |
+| gain_error (%) | at most 0.3 | 0.114 | 0.128 | 0.151 | 0.129 | met |
+| pm_track (deg) | at least 60 | 68.2 | 71.1 | 73.3 | 64.5 | met |
+| pm_hold (deg) | at least 60 | 70.8 | 73.8 | 76.4 | 66.4 | met |
+| psrr at 437.5 kHz (dB) | at least 30 | 43.1 | 44.3 | 45.2 | 42.9 | met |
+| offset, mean plus 3 sigma of 30 samples (mV) | within 12 | 4.35 | | | | met |
 | supply_current (uA) | at most 450 | 194 | | | | met |
 | droop over 7.5 us at 125 C (mV, stretch) | at most 2 | | | 0.39 | 0.47 | met |
-| hold settling to 0.3 mV (ns, own row) | at most 200 | 117 | 157 | 174 | 145 | met |
-| OTA gain, least of three output levels (dB, own row) | at least 55 | 57.2 | 56.5 | 54.5 | 55.0 | open |
-| largest device voltage, whole circuit (V, own row) | at most 1.98 | 1.92 | 1.82 | 1.71 | 2.09 | open |
+| hold settling to 0.3 mV (ns, own row) | at most 200 | 118 | 157 | 172 | 153 | met |
+| OTA gain, least of three output levels (dB, own row) | at least 55 | 58.2 | 56.9 | 55.1 | 56.1 | met |
+| largest device voltage, whole circuit (V, own row) | at most 1.98 | 1.95 | 1.81 | 1.70 | 2.05 | open |
 | model_agreement, noise, sequencer and flow rows | | | | | | not built |
 
 The open rows and every part not built yet are listed in `signoff/pending`, each with its
