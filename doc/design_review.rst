@@ -31,9 +31,10 @@ test that covers it now. Figures come from the schematic at the corners that the
        compared across corners. With 0.5 um PMOS units the pole sits near 1.3 ``fc``.
      - Costs both phase-margin rows
      - Each pole is compared with the crossover at the same corner, from the mirror node's
-       full capacitance. The PMOS pole is cancelled by the Rz zero, and the NMOS pole is kept
-       near twice the crossover.
-     - ``pm_track``, ``pm_hold`` (loop bench), ``ota_pole_nmos``, ``ota_phase_margin``
+       full capacitance. The PMOS pole is cancelled by the Rz zero, and the NMOS pole is held
+       to at least twice the crossover by its own row.
+     - ``pm_track``, ``pm_hold`` (loop bench), ``ota_phase_margin``, ``ota_pole_nmos``
+       (OTA bench). ``ota_pole_nmos`` reads 1.82 at ss_cold and is pending.
    * - R3
      - In hold X has no DC path, and a closed bootstrapped switch has none to its gate, so
        an AC analysis at the operating point reads an open loop.

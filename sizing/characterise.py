@@ -114,12 +114,8 @@ def characterise_corner(corner_name):
     return corner_name, result
 
 
-def load(path=None):
-    path = path or kit.BUILD / "ekv.json"
-    try:
-        return json.loads(path.read_text())
-    except FileNotFoundError:
-        raise FileNotFoundError(f"{path} is missing: run python -m sizing.characterise") from None
+def load():
+    return kit.load_result("ekv.json", "sizing.characterise")
 
 
 def lookup(parameters, corner_name, device, length):

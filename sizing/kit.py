@@ -1,5 +1,6 @@
 """Kit corners and ngspice runs"""
 
+import json
 import os
 import pathlib
 import subprocess
@@ -110,3 +111,12 @@ def read_table(path):
     if not columns or not columns[names[0]]:
         raise ValueError(f"{path} holds no data")
     return columns
+
+
+def load_result(file_name, command):
+    """Read a result file of build/sizing, naming the command that makes it when it is missing"""
+    path = BUILD / file_name
+    try:
+        return json.loads(path.read_text())
+    except FileNotFoundError:
+        raise FileNotFoundError(f"{path} is missing: run python -m {command}") from None

@@ -1,7 +1,6 @@
 """Sizing tables"""
 
 import argparse
-import json
 import math
 import sys
 
@@ -15,19 +14,15 @@ FEEDBACK = 0.88
 TABLE_CORNERS = ("ss_cold", "ss_hot", "ff_hot", "tt")
 
 
-def load_early(path=None):
-    path = path or kit.BUILD / "early.json"
-    try:
-        return json.loads(path.read_text())
-    except FileNotFoundError:
-        raise FileNotFoundError(f"{path} is missing: run python -m sizing.early") from None
-
-
 def find(rows, corner_name, name, drain):
     for row in rows:
         if row["corner"] == corner_name and row["name"] == name and abs(row["drain"] - drain) < 1e-6:
             return row
     raise KeyError(f"no composite point {name} at {corner_name}, drain {drain} V")
+
+
+def pmos_candidates(rows):
+    return sorted({(row["m"], row["length"], row["name"]) for row in rows if row["device"] == "pfet_01v8"})
 
 
 def early_table(rows):
@@ -37,8 +32,7 @@ def early_table(rows):
         "| if ss_hot | if ff_hot | Diode VSG ss_cold (V) | Mirror pole ss_hot (MHz) | Pole / 8 MHz |",
         "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
-    names = sorted({(row["m"], row["length"], row["name"]) for row in rows if row["device"] == "pfet_01v8"})
-    for m, length, name in names:
+    for m, length, name in pmos_candidates(rows):
         point = {corner_name: find(rows, corner_name, name, early.EARLY_VSD) for corner_name in kit.CORNERS}
         width = point["tt"]["width"]
         pole = point["ss_hot"]["mirror_pole"]
@@ -63,8 +57,7 @@ def gain_table(rows, corner_name):
         "| PMOS pole (MHz) | PMOS pole / fc | NMOS pole (MHz) | NMOS pole / fc |",
         "|---|---|---|---|---|---|---|---|---|---|",
     ]
-    names = sorted({(row["m"], row["length"], row["name"]) for row in rows if row["device"] == "pfet_01v8"})
-    for m, length, name in names:
+    for m, length, name in pmos_candidates(rows):
         gains = []
         for level in early.OUTPUT_LEVELS:
             pmos = find(rows, corner_name, name, round(vdd - level, 3))
@@ -128,7 +121,7 @@ def main(argv=None):
     parser.add_argument("--early-copy", help="also write the Early-voltage table to this file")
     parser.add_argument("--document", help="write the whole sizing table as Markdown to this file")
     args = parser.parse_args(argv)
-    rows = load_early()
+    rows = kit.load_result("early.json", "sizing.early")
     if args.document:
         command = "python -m sizing.characterise && python -m sizing.early && python -m sizing.table --document " \
             + args.document
