@@ -18,7 +18,8 @@ test that covers it now. Figures come from the schematic at the corners that the
    * - R1
      - A degenerated pair leaves the class-A OTA short of gain. At ss_hot with vout at 1.3 V
        the PMOS output composite has only 0.32 V across it, and the planned m = 3 to 5
-       composites gave 45 to 52 dB.
+       composites gave 45 to 52 dB in the first OTA bench runs at ss_hot (see the note on
+       OTA gain below 55 dB).
      - Blocks the gain error row
      - No degeneration, pair near if = 1. PMOS composites of m = 9 with 0.5 um units and
        NMOS composites of m = 7 with 1.5 um units, with a res_high_po zero in series with Cc
@@ -45,7 +46,7 @@ test that covers it now. Figures come from the schematic at the corners that the
      - ``loop_operating_point`` (X within 10 mV of vcm), ``pm_track``, ``pm_hold``
    * - R4
      - A switch closing across a full-scale step overstresses its oxide, up to 2.58 V on
-       S_in at ff_hot.
+       S_in at ff_hot by hand calculation.
      - Costs lifetime margin
      - Track starts with a reset that ties vout, X and B before S_in closes. Boost at most
        0.8 vdd. Each device's largest ``|VGS|``, ``|VGD|`` and ``|VDS|`` is checked, gate to
