@@ -96,7 +96,7 @@ SIGNOFF OPEN means that every failing item is on the open list in `signoff/pendi
 
 `make sim` and `make test` expect the Python packages of `requirements.txt` in `.venv`.
 `bash .ci/run` creates it and runs `make test`, as CI does. On a clean clone with an empty
-HOME it took 766 s of wall time on 8 cores (85 CPU-minutes) and ended SIGNOFF OPEN, on
+HOME it took 766 s of wall time on 8 cores (83 CPU-minutes) and ended SIGNOFF OPEN, on
 2026-12-25. signoff runs the benches in parallel, so a machine with fewer cores takes
 longer.
 
