@@ -1,38 +1,58 @@
 # Crehold
 
-PYTHON ?= .venv/bin/python
+PYTHON := .venv/bin/python
 CONFIG := signoff/crehold.toml
 SIM := build/signoff/crehold.sim.function/spec/function/tt
 
-.PHONY: all sim test signoff pytest sizing sizing-report clean
+# keep pip and matplotlib out of HOME, which may be empty
+export PIP_NO_CACHE_DIR := 1
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
+
+.PHONY: all sim test signoff pytest sizing sizing-report mismatch crossings clean
 
 all: test
 
+# build the venv from requirements.txt when it is missing or older
+$(PYTHON): requirements.txt
+	rm -rf .venv
+	/usr/bin/python3 -m venv .venv
+	.venv/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $(PYTHON)
+
 # run the function bench at tt and plot it
-sim:
-	-signoff sim $(CONFIG) function --corner tt
+sim: $(PYTHON)
+	mkdir -p $(MPLCONFIGDIR)
+	signoff sim $(CONFIG) function --corner tt
 	$(PYTHON) benches/plot_function.py $(SIM)/stress.raw doc/plots/function_tt.png
 
 # unit tests, then the whole sign-off, then the open items
 test: pytest signoff
 
-pytest:
+pytest: $(PYTHON)
+	mkdir -p $(MPLCONFIGDIR)
 	$(PYTHON) -m pytest -v
 
-signoff:
+signoff: $(PYTHON)
 	signoff run $(CONFIG)
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
 # characterise the kit and rebuild the sizing table
-sizing:
+sizing: $(PYTHON)
 	$(PYTHON) -m sizing.characterise
 	$(PYTHON) -m sizing.early
 	$(PYTHON) -m sizing.table --document doc/sizing-table.md
 
 # print every device's inversion level
-sizing-report:
+sizing-report: $(PYTHON)
 	$(PYTHON) -m sizing.report
+
+# mismatch at the corners and the crossings, outside CI
+mismatch: $(PYTHON)
+	$(PYTHON) benches/mismatch.py --table doc/mismatch.md
+
+crossings: $(PYTHON)
+	$(PYTHON) benches/crossings.py --table doc/crossings.md
 
 clean:
 	rm -rf build

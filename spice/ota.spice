@@ -15,7 +15,6 @@ xloadd6 d g mid s sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps
 xloadd7 d g mid s sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
 xloadd8 d g mid s sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
 xloadd9 d g mid s sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
-cwmid mid s 5f
 .ends pcomposite
 
 * NMOS composite
@@ -31,7 +30,6 @@ xsinkd4 d g mid s sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=
 xsinkd5 d g mid s sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xsinkd6 d g mid s sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xsinkd7 d g mid s sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-cwmid mid s 3f
 .ends ncomposite
 
 .subckt ota inp inn out vbn vdd vss
@@ -46,6 +44,11 @@ xpairn1 n2 inn tail vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30
 xpairn2 n2 inn tail vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xpairn3 n2 inn tail vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xpairn4 n2 inn tail vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+
+* pair dummies, off, both ends of the common-centroid row
+* Each shares a drain stripe with an end unit on n1, so its source is tied there too.
+xdummy1 n1 vss n1 vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xdummy2 n1 vss n1 vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * tail, five units of the bias diode, if near 3 for 0.1 V of VDSsat
 xtail1 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -78,13 +81,16 @@ xsink3 out n3 vss ncomposite
 * 16 pF sets the crossover near 9 MHz at ss_hot, because more Cc slows the 0.4 V hold step past 200 ns
 * Rz, about 800 Ohm, puts a zero near 12 MHz on the two mirror poles
 * A larger Rz leaves a slow doublet in the hold step
-xcc out cz sky130_fd_pr__cap_mim_m3_1 w=89.5 l=89.5
+* nine 29.83 um units, the generator's largest, give the 16 pF of one 89.5 um plate
+xcc1 out cz sky130_fd_pr__cap_mim_m3_1 w=29.83 l=29.83
+xcc2 out cz sky130_fd_pr__cap_mim_m3_1 w=29.83 l=29.83
+xcc3 out cz sky130_fd_pr__cap_mim_m3_1 w=29.83 l=29.83
+xcc4 out cz sky130_fd_pr__cap_mim_m3_1 w=29.83 l=29.83
+xcc5 out cz sky130_fd_pr__cap_mim_m3_1 w=29.83 l=29.83
+xcc6 out cz sky130_fd_pr__cap_mim_m3_1 w=29.83 l=29.83
+xcc7 out cz sky130_fd_pr__cap_mim_m3_1 w=29.83 l=29.83
+xcc8 out cz sky130_fd_pr__cap_mim_m3_1 w=29.83 l=29.83
+xcc9 out cz sky130_fd_pr__cap_mim_m3_1 w=29.83 l=29.83
 xrz cz vss vss sky130_fd_pr__res_high_po w=5.73 l=13
 
-* wire estimates
-cwcz cz vss 20f
-cwn1 n1 vss 30f
-cwn2 n2 vss 30f
-cwn3 n3 vss 20f
-cwtail tail vss 10f
 .ends ota
