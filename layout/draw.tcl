@@ -1,0 +1,143 @@
+# Crehold layout drawing procedures
+
+# paint one rectangle, corners in um
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# vias centred on a point, with the kit's enclosures
+proc via1 {x y} {
+    box [expr {$x - 0.13}]um [expr {$y - 0.13}]um [expr {$x + 0.13}]um [expr {$y + 0.13}]um
+    sky130::via1_draw
+}
+
+proc via2 {x y} {
+    box [expr {$x - 0.14}]um [expr {$y - 0.14}]um [expr {$x + 0.14}]um [expr {$y + 0.14}]um
+    sky130::via2_draw
+}
+
+proc via3 {x y} {
+    box [expr {$x - 0.16}]um [expr {$y - 0.16}]um [expr {$x + 0.16}]um [expr {$y + 0.16}]um
+    sky130::via3_draw
+}
+
+# stack from metal1 up to the given metal
+# The metal3 square keeps the landing above the minimum area.
+proc stack {x y top} {
+    via1 $x $y
+    if {$top >= 3} {
+        via2 $x $y
+        rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    }
+    if {$top >= 4} {via3 $x $y}
+}
+
+# place a kit device with its gate area (or its outline) centred on a point
+# The generator centres its outline, which a missing gate contact makes lopsided,
+# so a transistor is placed by the gate layer of its own cell.
+proc device {type name x y args} {
+    set parameters [sky130::${type}_defaults]
+    foreach {key value} $args {dict set parameters $key $value}
+    box 0um 0um 0um 0um
+    if {[magic::gencell sky130::$type $name {*}$parameters] != 0} {
+        error "gencell $type $name failed"
+    }
+
+    # find the centre in the device's own cell
+    set child [instance list celldef $name]
+    load $child
+    select top cell
+    set outline [box values]
+    set centre [list [expr {([lindex $outline 0] + [lindex $outline 2]) / 2.0}] \
+                    [expr {([lindex $outline 1] + [lindex $outline 3]) / 2.0}]]
+    if {[string match *fet* $type]} {
+        select clear
+        box values {*}$outline
+        select area [expr {[string match *pfet* $type] ? "pfet" : "nfet"}]
+        set gate [select bbox]
+        set centre [list [expr {([lindex $gate 0] + [lindex $gate 2]) / 2.0}] \
+                        [expr {([lindex $gate 1] + [lindex $gate 3]) / 2.0}]]
+    }
+    load $::cell
+
+    # move that centre onto the point
+    select cell $name
+    set bounds [box values]
+    set dx [expr {$x - [magic::i2u [expr {[lindex $bounds 0] + [lindex $centre 0] - [lindex $outline 0]}]]}]
+    set dy [expr {$y - [magic::i2u [expr {[lindex $bounds 1] + [lindex $centre 1] - [lindex $outline 1]}]]}]
+    move e ${dx}um
+    move n ${dy}um
+    select clear
+}
+
+# bounds of a placed instance in um
+proc bounds {name} {
+    select cell $name
+    set values [lmap value [box values] {magic::i2u $value}]
+    select clear
+    return $values
+}
+
+# x of source-drain stripe k of an nf-finger device centred at x
+proc stripe {x length fingers k} {
+    return [expr {$x + ($k - $fingers / 2.0) * ($length + 0.29)}]
+}
+
+# join the gate contacts above (side 1) or below (side -1) a device
+# The bar overlaps every finger's contact and stays 0.21 um clear of the stripes.
+proc gatebar {x y width length fingers side} {
+    set half [expr {$fingers * ($length + 0.29) / 2.0 - 0.145}]
+    set near [expr {$y + $side * ($width / 2.0 + 0.21)}]
+    set far [expr {$y + $side * ($width / 2.0 + 0.39)}]
+    rect m1 [expr {$x - $half}] [expr {min($near, $far)}] [expr {$x + $half}] [expr {max($near, $far)}]
+}
+
+# straight substrate (p) or well (n) tap on a centre line, with metal1 over it
+# The contacts stop short of the ends, so two lines meeting at a corner keep their
+# mcon cuts 0.19 um apart.
+proc tapline {kind x1 y1 x2 y2} {
+    set diffusion [expr {$kind eq "p" ? "psd" : "nsd"}]
+    set contact [expr {$kind eq "p" ? "psc" : "nsc"}]
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    box grow c 0.085um
+    paint li
+    paint $diffusion
+    box grow c 0.03um
+    paint m1
+    box grow c -0.03um
+    if {$x1 == $x2} {
+        box grow n -0.3um
+        box grow s -0.3um
+        paint $contact
+        box grow n -0.15um
+        box grow s -0.15um
+    } else {
+        box grow e -0.3um
+        box grow w -0.3um
+        paint $contact
+        box grow e -0.15um
+        box grow w -0.15um
+    }
+    paint mcon
+}
+
+# tap ring on a centre-line rectangle, with the n-well around an n ring
+proc ring {kind x1 y1 x2 y2} {
+    tapline $kind $x1 $y1 $x2 $y1
+    tapline $kind $x1 $y2 $x2 $y2
+    tapline $kind $x1 $y1 $x1 $y2
+    tapline $kind $x2 $y1 $x2 $y2
+    if {$kind eq "n"} {
+        box ${x1}um ${y1}um ${x2}um ${y2}um
+        box grow c 0.265um
+        paint nwell
+    }
+}
+
+# label a port on a metal rectangle
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
