@@ -1,14 +1,17 @@
 # Crehold
 
 PYTHON := .venv/bin/python
+PYTHON_EXE ?= /opt/eda/bin/python
 CONFIG := signoff/crehold.toml
 SIM := build/signoff/crehold.sim.function/spec/function/tt
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CELLS := ota bias
 
 # keep pip and matplotlib out of HOME, which may be empty
 export PIP_NO_CACHE_DIR := 1
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all sim test signoff pytest sizing sizing-report mismatch crossings clean
+.PHONY: all sim test layout layout-plots signoff pytest sizing sizing-report mismatch crossings clean
 
 all: test
 
@@ -19,8 +22,21 @@ $(PYTHON): requirements.txt
 	.venv/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	touch $(PYTHON)
 
+# draw the OTA and bias from their Magic scripts
+layout: $(CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && $(MAGIC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1 || (cat $*.log; exit 1)
+	test -s $@ || (cat build/layout/$*.log; exit 1)
+
+# picture each drawn cell
+layout-plots: layout
+	$(foreach cell,$(CELLS),$(PYTHON_EXE) doc/plots/layout.py build/layout/$(cell).gds doc/plots/$(cell)_layout.png &&) true
+
 # run the function bench at tt and plot it
-sim: $(PYTHON)
+sim: $(PYTHON) layout
 	mkdir -p $(MPLCONFIGDIR)
 	signoff sim $(CONFIG) function --corner tt
 	$(PYTHON) benches/plot_function.py $(SIM)/stress.raw doc/plots/function_tt.png
@@ -32,7 +48,8 @@ pytest: $(PYTHON)
 	mkdir -p $(MPLCONFIGDIR)
 	$(PYTHON) -m pytest -v
 
-signoff: $(PYTHON)
+signoff: $(PYTHON) layout
+	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
