@@ -49,23 +49,23 @@ def main():
     results, netlists, misses, errors = {}, [], [], []
 
     # one signoff call a crossing, every bench in it
-    for label, corner, at, description in CROSSINGS:
+    for label, corner, at, _ in CROSSINGS:
         try:
             lines = runs.simulate(config, BENCHES, corner, BUILD / label, at=at)
             results[label], netlist = runs.read_output(lines, list(rows))
+            netlists.append(runs.describe_netlist(netlist, BUILD / label))
         except runs.RunError as error:
-            errors.append(f"({label}) {description}: {error}")
+            errors.append(f"Crossing ({label}) stopped. {error}")
             continue
-        netlists.append(netlist)
         for name, result in results[label].items():
             if name not in rows:
                 continue
             if "value" not in result:
-                errors.append(f"{name} at ({label}) {description}: {result['status']}: {result['detail']}")
+                errors.append(f"{name} at ({label}) was {result['status']}. Signoff said {result['detail']}")
             elif result["status"].startswith("missed"):
                 note = kind(rows[name], pending)
-                misses.append(f"{name} at ({label}) {description}: {result['value']} {result['unit']} "
-                              f"({result['limit']})" + (f", {note} row" if note else ""))
+                misses.append(f"{name} at ({label}) is {runs.figure(result)} against {result['limit']}"
+                              + (f" ({note})." if note else "."))
 
     # table, a column a crossing
     minutes = (time.monotonic() - start) / 60
@@ -101,8 +101,8 @@ def main():
         "",
         "## Rows",
         "",
-        "Each cell gives the figure and signoff's verdict. A row set at fewer corners is judged at "
-        "every crossing all the same, and a row marked open stands in signoff/pending.",
+        "Each cell gives the figure and signoff's verdict. A row that the specification sets at fewer "
+        "corners is judged at every crossing all the same, and a row marked open stands in signoff/pending.",
         "",
     ]
     lines += runs.markdown(["Row", "Kind", "Unit", "Limit"] + [f"({label})" for label, *_ in CROSSINGS], table)

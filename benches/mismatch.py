@@ -45,40 +45,42 @@ def main():
             rows, netlist = runs.read_output(lines, ["offset"])
             row = rows["offset"]
             if "value" not in row:
-                raise runs.RunError(f"offset: {row['status']}: {row['detail']}")
-            pair = [value for _, value in runs.read_values(out / "spec" / "values.csv")["offset"]]
+                raise runs.RunError(f"Signoff said {row['status']}, {row['detail']}")
+            pair = [value for _, value in runs.read_values(out / "spec" / "values.csv").get("offset", [])]
             mean, sigma = runs.mean_and_sigma(pair)
-        except (runs.RunError, KeyError) as error:
-            errors.append(f"offset at {corner}: {error}")
+            netlists.append(runs.describe_netlist(netlist, out))
+        except runs.RunError as error:
+            errors.append(f"Offset at {corner} stopped. {error}")
             continue
-        netlists.append(netlist)
         verdict = row["status"]
         offsets.append([corner, OFFSET_SAMPLES, f"{mean:.4g}", f"{sigma:.4g}", f"{mean - 3 * sigma:.4g}",
                         f"{mean + 3 * sigma:.4g}", row["limit"], verdict])
         if verdict.startswith("missed"):
-            misses.append(f"offset at {corner}: {row['value']} mV ({row['limit']}), {row['where']}, {row['spread']}")
+            misses.append(f"offset at {corner} is {runs.figure(row)} against {row['limit']} "
+                          f"({row['where']}, {row['spread']}).")
 
     # held and psrr, seeded rows at the worst corner
     config = seeded_config()
     for bench, corner, names in SEEDED:
         expected = [f"{name}_seeds" for name in names]
+        out = BUILD / f"{bench}-{corner}"
         try:
-            lines = runs.simulate(config, [bench], corner, BUILD / f"{bench}-{corner}", samples=SEEDED_SAMPLES)
+            lines = runs.simulate(config, [bench], corner, out, samples=SEEDED_SAMPLES)
             rows, netlist = runs.read_output(lines, expected)
+            netlists.append(runs.describe_netlist(netlist, out))
         except runs.RunError as error:
-            errors.append(f"{bench} at {corner}: {error}")
+            errors.append(f"{bench.capitalize()} at {corner} stopped. {error}")
             continue
-        netlists.append(netlist)
         for name in expected:
             row = rows[name]
             if "value" not in row:
-                errors.append(f"{name} at {corner}: {row['status']}: {row['detail']}")
+                errors.append(f"{name} at {corner} was {row['status']}. Signoff said {row['detail']}")
                 continue
-            seeded.append([name.removesuffix("_seeds"), corner, SEEDED_SAMPLES, f"{row['value']} {row['unit']}",
+            seeded.append([name.removesuffix("_seeds"), corner, SEEDED_SAMPLES, runs.figure(row),
                            row["where"], row["limit"], row["status"]])
             if row["status"].startswith("missed"):
-                misses.append(f"{name} at {corner}: {row['value']} {row['unit']} ({row['limit']}), "
-                              f"{row['where']}, {row['spread']}")
+                misses.append(f"{name.removesuffix('_seeds')} at {corner} is {runs.figure(row)} against "
+                              f"{row['limit']} ({row['where']}, {row['spread']}).")
 
     # table
     minutes = (time.monotonic() - start) / 60

@@ -132,3 +132,23 @@ def test_pending_rows(tmp_path):
     path = tmp_path / "pending"
     path.write_text("crehold:spec:switch_stress   2.00 V at ff_hot\n\nota-layout   not drawn\n")
     assert runs.pending_rows(path) == {"switch_stress"}
+
+
+def test_extracted_cells_named(tmp_path):
+    folder = tmp_path / "netlists"
+    folder.mkdir()
+    for name in ["ota.spice", "bias.spice", "tmux.schematic.spice"]:
+        (folder / name).write_text("* netlist\n")
+    phrase = runs.describe_netlist("Schematic of tmux", tmp_path)
+    assert phrase == '"Schematic of tmux" (bias and ota extracted from their layout)'
+
+
+def test_schematic_only_netlist(tmp_path):
+    (tmp_path / "netlists").mkdir()
+    (tmp_path / "netlists" / "ota.schematic.spice").write_text("* netlist\n")
+    assert runs.describe_netlist("Schematic of ota", tmp_path) == '"Schematic of ota"'
+
+
+def test_missing_netlists_fail(tmp_path):
+    with pytest.raises(runs.RunError):
+        runs.describe_netlist("Schematic of ota", tmp_path)
