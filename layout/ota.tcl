@@ -84,8 +84,8 @@ rect m2 3 83.75 49 84.25
 rect m1 -3 83.885 3 84.115
 
 # outputs out and n3 leave the groups sideways
-rect m2 -52.13 43.75 -38 44.25
-rect m2 39 43.75 52.13 44.25
+rect m2 -54.63 43.75 -38 44.25
+rect m2 39 43.75 54.63 44.25
 
 # ---- input pair
 # Ten fingers: dummy A B B A A B B A dummy, A on inp with drains on n1, B on inn
@@ -148,30 +148,31 @@ rect m1 -6.115 -11 -5.885 -10
 rect m1 -7.615 -44.5 -7.385 -35
 
 # ---- NMOS mirror
-# Six composites of eight fingers, each split into a half with the source unit
-# (vss, mid, drain, mid, drain) and one of four drain units (mid, drain, mid, drain, mid).
+# Six composites of twelve fingers, each split into a half with the source unit
+# (vss, mid, drain, mid, drain, mid, drain) and one of six drain units.
 # Halves run A B C D E F F E D C B A, A C E the diodes on n3 and B D F the sinks on out.
-# The six mid nodes run on metal3 tracks, the drains on metal2 straps.
-set tracks [dict create A -51.75 B -51.05 C -50.35 D -49.65 E -48.95 F -48.25]
-set straps [dict create out -52.5 n3 -47.5]
-set first {vss mid drain mid drain}
-set second {mid drain mid drain mid}
+# The drains land on metal2 straps over the row. The mid stripes run down to six
+# metal2 tracks under the row, which the vss stripes cross on their way to the ring.
+set tracks [dict create A -53.2 B -53.9 C -54.6 D -55.3 E -56.0 F -56.7]
+set straps [dict create out -51 n3 -49]
+set first {vss mid drain mid drain mid drain}
+set second {mid drain mid drain mid drain mid}
 set order {{A 1} {B 1} {C 1} {D 1} {E 1} {F 1} {F 2} {E 2} {D 2} {C 2} {B 2} {A 2}}
 set reach [dict create]
 set index 0
 foreach half $order {
     lassign $half letter part
-    set x [expr {-44 + 8 * $index}]
-    device sky130_fd_pr__nfet_01v8 n_$index $x -50 w 6 l 1.5 nf 4 guard 0 botc 0
+    set x [expr {-46.75 + 8.5 * $index}]
+    device sky130_fd_pr__nfet_01v8 n_$index $x -50 w 4 l 1 nf 6 guard 0 botc 0
     set roles [expr {$part == 1 ? $first : $second}]
-    for {set k 0} {$k <= 4} {incr k} {
-        set stripe [stripe $x 1.5 4 $k]
+    for {set k 0} {$k <= 6} {incr k} {
+        set stripe [stripe $x 1 6 $k]
         switch [lindex $roles $k] {
-            vss {rect m1 [expr {$stripe - 0.115}] -55 [expr {$stripe + 0.115}] -52.9}
+            vss {rect m1 [expr {$stripe - 0.115}] -58.5 [expr {$stripe + 0.115}] -51.9}
             mid {
                 set y [dict get $tracks $letter]
+                rect m1 [expr {$stripe - 0.115}] $y [expr {$stripe + 0.115}] -51.9
                 via1 $stripe $y
-                via2 $stripe $y
                 dict lappend reach $letter $stripe
             }
             drain {
@@ -184,28 +185,23 @@ foreach half $order {
     incr index
 }
 dict for {net xs} $reach {
-    set low [expr {[tcl::mathfunc::min {*}$xs] - 0.19}]
-    set high [expr {[tcl::mathfunc::max {*}$xs] + 0.19}]
-    if {[dict exists $tracks $net]} {
-        set y [dict get $tracks $net]
-        rect m3 $low [expr {$y - 0.15}] $high [expr {$y + 0.15}]
-    } else {
-        set y [dict get $straps $net]
-        rect m2 $low [expr {$y - 0.25}] $high [expr {$y + 0.25}]
-    }
+    set y [expr {[dict exists $tracks $net] ? [dict get $tracks $net] : [dict get $straps $net]}]
+    set half [expr {[dict exists $tracks $net] ? 0.15 : 0.25}]
+    rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.13}] [expr {$y - $half}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.13}] [expr {$y + $half}]
 }
 
 # gate bar to the n3 strap, n3 and out out through the ring
-rect m1 -47.7 -46.79 48.65 -46.61
-rect m1 48.35 -47.63 48.65 -46.61
-via1 48.5 -47.5
-rect m2 44 -47.75 52.15 -47.25
-rect m2 -52.15 -52.75 -36 -52.25
-ring p -50 -55 50 -44.5
+rect m1 -50.8 -47.79 51.45 -47.61
+rect m1 51.15 -49.13 51.45 -47.61
+via1 51.3 -49
+rect m2 49 -49.25 54.65 -48.75
+rect m2 -54.65 -51.25 -39 -50.75
+ring p -52.5 -58.5 52.5 -44.5
 
 # risers: out on the left, n3 on the right
-rect m2 -52.15 -52.75 -51.85 49.3
-rect m2 51.85 -47.75 52.15 44.25
+rect m2 -54.65 -51.25 -54.35 49.3
+rect m2 54.35 -49.25 54.65 44.25
 
 # ---- compensation, Cc of nine units with its bottom plate on cz, Rz below it
 # Cc sits left of the mirrors, so nothing of the pair or the mirror nodes runs under
@@ -221,9 +217,9 @@ for {set column 0} {$column < 3} {incr column} {
     rect m4 [expr {$top_plate - 0.26}] [expr {$ctop - 2}] [expr {$top_plate + 0.26}] [expr {$ctop + 2.5}]
     rect m4 [expr {$bottom_plate - 0.26}] [expr {$cbottom - 2.5}] [expr {$bottom_plate + 0.26}] [expr {$cbottom + 1}]
 }
-rect m4 $cleft [expr {$ctop + 1.5}] -51.7 [expr {$ctop + 2.5}]
+rect m4 $cleft [expr {$ctop + 1.5}] -54.2 [expr {$ctop + 2.5}]
 rect m4 $cleft [expr {$cbottom - 2.5}] $cright [expr {$cbottom - 1.5}]
-stack -52 [expr {$ctop + 2}] 4
+stack -54.5 [expr {$ctop + 2}] 4
 stack -105 [expr {$cbottom - 2}] 4
 
 # Rz, cz at the top end, vss at the bottom end
@@ -232,17 +228,17 @@ rect m2 -105.13 -56.63 -104.87 [expr {$cbottom - 2}]
 via1 -105 -56.5
 ring p -109 -75 -101 -53
 rect m1 -105.3 -75 -104.7 -71.5
-rect m1 -101 -75.115 -49.885 -74.885
-rect m1 -50.115 -75 -49.885 -55
+rect m1 -101 -75.115 -52.385 -74.885
+rect m1 -52.615 -75 -52.385 -58.5
 
 # ---- ports and inner nets
 pin inp m2 -7.5 7.65 -6.5 7.95
 pin inn m2 7 -7.95 8 -7.65
-pin out m2 -52.15 0 -51.85 1
+pin out m2 -54.65 0 -54.35 1
 pin vbn m1 -4 -32.39 -3 -32.21
 pin vdd m1 -49.115 60 -48.885 61
 pin vss m1 -6.115 0 -5.885 1
-foreach {name layer x y} {n1 m2 -9 20 n2 m2 9 20 n3 m2 52 0 tail m3 -5 -10 cz m2 -105 -53} {
+foreach {name layer x y} {n1 m2 -9 20 n2 m2 9 20 n3 m2 54.5 0 tail m3 -5 -10 cz m2 -105 -53} {
     box ${x}um ${y}um ${x}um ${y}um
     label $name c $layer
 }
