@@ -85,9 +85,10 @@ test that covers it now. Figures come from the schematic at the corners that the
        OTA output in the drawn core lies in parallel with Cs in hold and adds 0.2 % of gain
        error with the same sign as the finite-gain error.
      - Costs ``gain_error`` once drawn
-     - Run every binding-row bench with the extracted OTA and bias in place of their
-       schematics, against the same limits, once they are drawn.
-     - Not built yet. Listed as ``extracted-core`` in ``signoff/pending``.
+     - The OTA and the bias mirror are drawn, and ``signoff/crehold.toml`` gives both
+       their ``layout`` keys, so every bench of every row simulates their extracted
+       netlists at every corner.
+     - Every row of ``signoff/crehold.toml`` (README, Results, Extracted column)
    * - T2
      - In test mode ``atest_en`` stays high through track, so S_rst, vout and the mux tie
        X to the tester's cable at every sampling instant. With 100 pF on the pin the
@@ -96,3 +97,29 @@ test that covers it now. Figures come from the schematic at the corners that the
      - With vout selected, the sequencer registers ``hold_req`` into ``atest_en`` on the
        rising clock edge, so the load is connected only inside a stretched hold.
      - ``testmode_error`` (testmode deck, pending until the sequencer drives it)
+   * - C1
+     - Magic's cap_mim_m3_1 generator draws at most 30 by 30 um, while Cc was one
+       89.5 um plate and the bias filter one 31.5 um plate. Neither could be drawn as
+       written, and an array of units would not have matched the one-device schematic.
+     - Blocks the drawn core
+     - Cc is nine units of 29.83 um and the bias filter two units of 22.27 um, in the
+       schematic and the layout alike.
+     - LVS of ``ota`` and ``bias`` in ``signoff/core.toml``
+   * - C2
+     - On a fresh clone ``make sim`` needed the venv that only the CI script built, and a
+       leading ``-`` hid a failed simulation and plotted whatever raw file was left.
+     - Costs a new user's first run
+     - The Makefile builds ``.venv`` from ``requirements.txt`` when it is missing or
+       older, and ``make sim`` stops when its simulation fails.
+     - ``make sim`` and ``make test`` on a clean clone with an empty HOME (README, Using
+       it)
+   * - C3
+     - A capacitance between the OTA's ``inn`` (X) and ``out`` holds no charge in track
+       but lies in parallel with Cs in hold, which lowers the gain by ``Cxv/Cs``, 0.05 %
+       per fF. With 0.151 % from finite gain at ss_hot, 3 fF reaches the 0.3 % row.
+     - High, costs ``gain_error``
+     - Cxv is budgeted at 1 fF. ``inn`` leaves the pair on its lower gate bar, about
+       100 um from ``out`` and Cc, with the substrate rings of the pair and the tail
+       between them.
+     - ``ota_cxv`` in ``signoff/core.toml`` (read from the simulated netlist), and
+       ``gain_error`` on the extracted core

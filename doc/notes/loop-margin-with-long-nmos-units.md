@@ -4,4 +4,4 @@ With NMOS composites of 12/3 um units (m = 5) and Cc = 16 pF, the loop bench (be
 
 The fix is 6/1.5 um units, which cut the mirror node's gate area by four. The cost was about 1 dB of gain at `vout` = 0.5 V, which m = 7 (in place of 5) won back. In the signoff run of 2026-12-25 the loop bench gives at least 64.5 degrees in both phases at tt, ss_cold, ss_hot and ff_hot, worst at ff_hot in track.
 
-The NMOS mirror pole is still close to the crossover. The OTA bench row `ota_pole_nmos` (at least twice the crossover in unity feedback) reads 1.82 at ss_cold and 2.03 to 2.32 at the other corners in the signoff run of 2026-12-25, so it stays on the open list while the loop rows it guards are met.
+The NMOS mirror pole stayed close to the crossover with these units. The note on the NMOS mirror pole below twice the crossover counts the attempts on it, of which this was the second.

@@ -12,7 +12,9 @@ The output stages of the phase generator (5/2 um) were sized for 170 fF per phas
 
 The output stages are 1.5/0.65 um, with the pre-driver and pass gate scaled to match and the keeper lengthened to 1 um so that the smaller pass gate still flips it at ss_cold. The p1e device of the acquire NAND now sits at vss. The detector PMOS is 1/0.25 um. The series PMOS on the sensed phase in each gap gate is 1 um, which widens the gaps. The phases bench now loads each pair with a real bootsw and 20 fF of wire. Each bootsw has a 1.5 um NMOS gated by `onb`, with drain and source on `pg`, which cancels the edge charge on `pg`.
 
-| Bench, corner | Before | After |
+The first phase generator was attempt 1 on the stress rows and these changes were attempt 2. No third attempt has been made, because the remaining bumps need slower edges throughout the phase generator, which the 1.5 ns sampling delay and the 3 ns gap budget leave little room for.
+
+| Bench, corner | Attempt 1 | Attempt 2 |
 |---|---|---|
 | function, ff_hot: stress_v | 2.089 V | 2.046 V |
 | function, ff 1.98 V -40 C: stress_v | 2.173 V | 2.150 V |
