@@ -6,8 +6,11 @@ import pytest
 
 from sizing import characterise
 
-pytestmark = [pytest.mark.ngspice,
-              pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")]
+pytestmark = pytest.mark.ngspice
+
+
+def test_ngspice_is_installed():
+    assert shutil.which("ngspice"), "ngspice is not on PATH, so the characterisation cannot run"
 
 
 def test_typical_corner_parameters():
