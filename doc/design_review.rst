@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed against the specification before any design work, by reading and
 hand calculation, and a second reading added two cases on test mode and on the extracted
-core. Each finding below has the failing case, its severity, the fix and the bench, row or
-test that covers it now. Figures come from the schematic at the corners that the row names.
+core (T1 and T2). A review of the first circuit added C1 to C3. Each finding below has the
+failing case, its severity, the fix and the bench, row or test that covers it now. Figures
+that come from a run name it or the row that prints them.
 
 .. list-table::
    :header-rows: 1
@@ -22,11 +23,11 @@ test that covers it now. Figures come from the schematic at the corners that the
        OTA gain below 55 dB).
      - Blocks the gain error row
      - No degeneration, pair near if = 1. PMOS composites of m = 9 with 0.5 um units and
-       NMOS composites of m = 7 with 1.5 um units, with a res_high_po zero in series with Cc
+       NMOS composites of m = 11 with 4/1 um units, with a res_high_po zero in series with Cc
        (the plan's fallback). The Early voltage of the PMOS composite at 0.32 V and 125 C is
        measured first by the sizing code.
      - ``ota_gain`` (OTA bench, every corner), ``gain_error``, ``sizing.early`` and
-       ``doc/sizing-table.md``. ``ota_gain`` is met by 0.1 dB at ss_hot.
+       ``doc/sizing-table.md``. ``ota_gain`` is met by 0.4 dB at ss_hot on the extracted core.
    * - R2
      - The mirror pole misses the crossover when it is budgeted from ``fT/(1+B)`` and
        compared across corners. With 0.5 um PMOS units the pole sits near 1.3 ``fc``.
@@ -35,7 +36,8 @@ test that covers it now. Figures come from the schematic at the corners that the
        full capacitance. The PMOS pole is cancelled by the Rz zero, and the NMOS pole is held
        to at least twice the crossover by its own row.
      - ``pm_track``, ``pm_hold`` (loop bench), ``ota_phase_margin``, ``ota_pole_nmos``
-       (OTA bench). ``ota_pole_nmos`` reads 1.82 at ss_cold and is pending.
+       (OTA bench), ``ota_pm_hold`` (drawn core). With 4/1 um NMOS units of m = 11, the
+       third attempt, ``ota_pole_nmos`` reads 2.09 at ss_cold on the extracted core.
    * - R3
      - In hold X has no DC path, and a closed bootstrapped switch has none to its gate, so
        an AC analysis at the operating point reads an open loop.
