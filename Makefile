@@ -65,10 +65,10 @@ sizing-report: $(PYTHON)
 	$(PYTHON) -m sizing.report
 
 # mismatch at the corners and the crossings, outside CI
-mismatch: $(PYTHON)
+mismatch: $(PYTHON) layout
 	$(PYTHON) benches/mismatch.py --table doc/mismatch.md
 
-crossings: $(PYTHON)
+crossings: $(PYTHON) layout
 	$(PYTHON) benches/crossings.py --table doc/crossings.md
 
 clean:

@@ -49,55 +49,112 @@ the benches drive these pins as it will. It must keep these rules.
 - `atest_en` and `atest_sel` change only on a rising clock edge, inside the reset.
 - With `vout` selected, `atest_en` is `hold_req` registered on the rising edge, so the tester's
   load is connected only inside a stretched hold. A 100 pF tester left on the pin through
-  track shifts the sample by up to 188 mV (testmode bench).
+  track shifts the sample by up to 190 mV (testmode bench on the extracted core).
+
+## Drawn core
+
+The OTA (with Cc and Rz) and the bias mirror are drawn in Magic by `layout/ota.tcl` and
+`layout/bias.tcl`, which place the kit's device generators and wire them by coordinates.
+`make layout` builds both into `build/layout/`, and `signoff/core.toml` checks them with
+Magic's and KLayout's DRC, netgen LVS and C-only extraction. Every bench of
+`signoff/crehold.toml` simulates their extracted netlists in place of the schematics.
+
+| Group | Arrangement |
+|---|---|
+| input pair | one row of ten 15/0.5 um fingers, dummy A B B A A B B A dummy, common centroid, in its own substrate ring |
+| PMOS mirrors | one row a side, the diode composite and its three output composites split into halves and placed A B C D D C B A, in a well ring with a well tap down the middle |
+| NMOS mirror | one row of twelve halves, A B C D E F F E D C B A, in its own substrate ring |
+| tail | five 20/2 um fingers in one row, in its own substrate ring |
+| Cc and Rz | nine 29.83 um MIM units left of the mirrors, bottom plate on the Rz node, nothing of the pair or the mirror nodes under it |
+
+The schematic holds exactly the drawn devices, one instance a finger, with the pair's
+shorted dummies and the MIM units, and the drawn blocks carry no wire estimates. The
+capacitance between `inn` (X) and `out`, which adds `Cxv/Cs` to the gain error, is read from
+the simulated netlist as the own row `ota_cxv`.
+
+| Cell | Area (um2) | Source |
+|---|---|---|
+| ota | 35,003 | drawn, `ota.area_um2` of `signoff run signoff/core.toml` |
+| bias | 2,921 | drawn, `bias.area_um2` |
+| fliparound (Cs and three bootsw) | about 2,100 | estimate: 2 pF of MIM at 1,200 um2 and about 300 um2 a switch |
+| phasegen | about 1,800 | estimate: six 77 um res_high_po strips, an 11 um MIM and 79 small devices |
+| tmux | about 600 | estimate: two 100 um transmission gates and the break-before-make logic |
+| whole IP | about 49,000 | the sum with 15 % for the top-level wiring, which is not drawn |
+
+![OTA layout](doc/plots/ota_layout.png)
 
 ## Results
 
-All figures below come from the schematic with estimated wire loads (no block is drawn
-yet), in a `signoff run signoff/crehold.toml` of 2026-12-25, as the CI script runs it. The
-limits are the specification's, and the worst corner is named. The full table, with every
-own row of the blocks, is `build/signoff/crehold/spec/table.md` after `make test`.
+The Extracted column comes from `signoff run signoff/crehold.toml` and
+`signoff run signoff/core.toml` of 2026-12-25, in which every bench simulates the extracted
+OTA and bias mirror and the schematics of the other blocks. The Schematic column comes from
+`signoff sim signoff/crehold.toml BENCH --schematic` of the same netlists on the same day.
+Each cell is the worst figure over the four corners, with its corner. The limits are the
+specification's, and rows marked own are the project's own. The full tables are
+`build/signoff/crehold/spec/table.md` and `build/signoff/core/spec/table.md` after
+`make test`.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
-|---|---|---|---|---|---|---|
-| function_tt, function: largest held error (mV) | at most 14 | 4.67 | 3.55 | 3.80 | 5.88 | met |
-| held_error: end of hold against 1 us later (mV) | at most 1 | 0.002 | 0.010 | 0.073 | 0.064 | met |
-| gain_error (%) | at most 0.3 | 0.114 | 0.128 | 0.151 | 0.129 | met |
-| pm_track (deg) | at least 60 | 68.2 | 71.1 | 73.3 | 64.5 | met |
-| pm_hold (deg) | at least 60 | 70.8 | 73.8 | 76.4 | 66.4 | met |
-| psrr at 437.5 kHz (dB) | at least 30 | 43.1 | 44.3 | 45.2 | 42.9 | met |
-| offset, mean plus 3 sigma of 30 samples (mV) | within 12 | 4.35 | | | | met |
-| supply_current (uA) | at most 450 | 194 | | | | met |
-| droop over 7.5 us at 125 C (mV, stretch) | at most 2 | | | 0.39 | 0.47 | met |
-| hold settling to 0.3 mV (ns, own row) | at most 200 | 118 | 157 | 172 | 153 | met |
-| OTA gain, least of three output levels (dB, own row) | at least 55 | 58.2 | 56.9 | 55.1 | 56.1 | met |
-| largest device voltage, whole circuit (V, own row) | at most 1.98 | 1.95 | 1.81 | 1.70 | 2.05 | open |
-| model_agreement, noise, sequencer and flow rows | | | | | | not built |
+| Row | Limit | Schematic | Extracted | Status |
+|---|---|---|---|---|
+| function_tt: largest held error at tt (mV) | at most 14 | 4.64 (tt) | 4.61 (tt) | met |
+| function: largest held error (mV) | at most 14 | 5.87 (ff_hot) | 5.81 (ff_hot) | met |
+| held_error: end of hold against 1 us later (mV) | at most 1 | 0.085 (ss_hot) | 0.104 (ss_hot) | met |
+| gain_error (%) | at most 0.3 | 0.151 (ss_hot) | 0.157 (ss_hot) | met |
+| pm_track (deg) | at least 60 | 66.3 (ff_hot) | 66.8 (ff_hot) | met |
+| pm_hold (deg) | at least 60 | 68.3 (ff_hot) | 68.9 (ff_hot) | met |
+| psrr at 437.5 kHz (dB) | at least 30 | not run yet | 42.1 (ff_hot) | met |
+| offset, mean plus 3 sigma of 30 samples (mV) | within 12 | 4.36 (tt) | 4.31 (tt) | met |
+| supply_current (uA) | at most 450 | 194 (tt) | 194 (tt) | met |
+| droop over 7.5 us at 125 C (mV, stretch) | at most 2 | 0.47 (ff_hot) | 0.47 (ff_hot) | met |
+| ota_pm_hold, drawn OTA and bias in the hold loop (deg) | at least 60 | 69.0 (ff_hot) | 69.6 (ff_hot) | met |
+| ota_cxv, inn to out (fF, own) | at most 1 | | 0 | met |
+| hold_settling to 0.3 mV (ns, own) | at most 200 | 181 (ss_hot) | 190 (ss_hot) | met |
+| ota_gain, least of three output levels (dB, own) | at least 55 | 55.4 (ss_hot) | 55.4 (ss_hot) | met |
+| ota_pole_nmos, NMOS mirror pole over crossover (own) | at least 2 | 2.06 (ss_cold) | 2.09 (ss_cold) | met |
+| function_stress, largest device voltage (V, own) | at most 1.98 | 2.046 (ff_hot) | 2.046 (ff_hot) | open |
+| switch_stress (V, own) | at most 1.98 | | 2.004 (ff_hot) | open |
+| testmode_error with a 100 pF tester (mV, own) | at most 14 | | 190 (ss_hot) | open, needs the sequencer |
+| model_agreement, noise, sequencer and flow rows | | | | not built |
+
+The extracted core moves the rows by little. Against the schematic the held error grows by
+0.019 mV, the gain error by 0.006 % and the hold settling by 9 ns, while the phase margins
+rise by 0.5 to 0.6 degrees and the NMOS pole ratio by 0.03. The schematic carries no wire
+estimates for the drawn blocks, and its junction areas are those of single fingers where the
+layout shares diffusions. The capacitance from `inn` to `out` extracts as zero, so the gain
+error keeps its finite-gain part alone.
 
 The open rows and every part not built yet are listed in `signoff/pending`, each with its
-reason. The design review of the plan is `doc/design_review.rst`, the design notes are in
-`doc/notes/`, and the sizing table is `doc/sizing-table.md`.
+reason. Mismatch at the slow and fast corners is in `doc/mismatch.md` and the crossings of
+the specification's ranges are in `doc/crossings.md`, both made by make targets outside CI.
+The design review is `doc/design_review.rst`, the design notes are in `doc/notes/`, and the
+sizing table is `doc/sizing-table.md`.
 
 ![Function bench at tt](doc/plots/function_tt.png)
 
 ## Using it
 
-You need ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3 with the venv module, and
-the `signoff` command, which is the project's sign-off tool and judges every figure against
-the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that every failing item is on the open list in `signoff/pending`.
+You need ngspice 45, Magic, Netgen and KLayout, the SKY130 kit under `$PDK_ROOT`, Python 3
+with the venv module, and the `signoff` command, which is the project's sign-off tool and
+judges every figure against the specification's limits. Only a run whose last line is
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the open list in
+`signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs the function bench at tt and draws `doc/plots/function_tt.png` (vin, vout and the phases) |
-| `make test` | runs the unit tests, the whole `signoff run` and prints `signoff/pending` |
+| `make sim` | draws the core, runs the function bench at tt and draws `doc/plots/function_tt.png` (vin, vout and the phases) |
+| `make test` | runs the unit tests, draws the core, runs `signoff run` on `signoff/core.toml` and `signoff/crehold.toml`, and prints `signoff/pending` |
+| `make layout` | builds `build/layout/ota.gds` and `build/layout/bias.gds` from their Magic scripts |
+| `make layout-plots` | redraws `doc/plots/ota_layout.png` and `doc/plots/bias_layout.png` |
+| `make mismatch` | runs the offset, held and psrr benches under mismatch at the slow and fast corners and rewrites `doc/mismatch.md` |
+| `make crossings` | runs each block bench at the crossings of the supply, temperature and passive ranges and rewrites `doc/crossings.md` |
 | `make sizing` | characterises the kit devices at every corner and rebuilds `doc/sizing-table.md` |
 | `make sizing-report` | prints each device's inversion level, gm/ID, VDSsat and fT |
 
-`make sim` and `make test` expect the Python packages of `requirements.txt` in `.venv`.
-`bash .ci/run` creates it and runs `make test`, as CI does. On a clean clone with an empty
-HOME it took 766 s of wall time on 8 cores (83 CPU-minutes) and ended SIGNOFF OPEN, on
-2026-12-25. signoff runs the benches in parallel, so a machine with fewer cores takes
+Each command builds `.venv` from `requirements.txt` when it is missing, so a fresh clone
+needs no other step. On a clean clone with an empty HOME, `make sim` built the venv and the
+layouts and passed in 8 minutes on 2026-12-25, and it stopped with an error when its deck was
+broken. `bash .ci/run` installs the system packages it needs and runs `make test`, as CI
+does. Signoff runs the benches in parallel, so a machine with fewer cores takes
 longer.
 
 ## Layout of the repository
@@ -105,8 +162,9 @@ longer.
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block: bias, ota, bootsw, fliparound, phasegen, tmux, crehold |
+| layout/ | the Magic scripts that draw the OTA and the bias mirror |
 | benches/ | ngspice decks and their post scripts |
 | sizing/ | the inversion-level sizing code and its characterisation decks |
-| signoff/ | the sign-off configuration, the locked limits and the open list |
+| signoff/ | the sign-off configurations (crehold for the whole circuit, core for the drawn OTA and bias), the locked limits and the open list |
 | tests/ | unit tests, their cases and the planted faults |
-| doc/ | design review, design notes, sizing table and plots |
+| doc/ | design review, design notes, sizing, mismatch and crossings tables, and plots |
