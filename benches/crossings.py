@@ -83,18 +83,13 @@ def main():
             else:
                 line.append(f"{result['value']} {result['status'].split()[0]}")
         table.append(line)
-    lines = [runs.stamp(SCRIPT, netlists), "", "# Block benches at the crossings", ""]
-    lines += [
-        "The specification's supply and temperature ranges allow transistor and passive corners "
-        "that the locked corners do not combine. Each block bench and the function bench ran once "
-        "at each crossing below, and every row of those benches was judged there by signoff. "
-        "Crossings (a) and (b) are the nearest locked corner with vdd changed through signoff's at "
-        "setting. Crossings (c) and (d) are corners added in a configuration that the script "
-        f"generates under {BUILD}, which includes {runs.CONFIG}. "
-        f"The runs took {minutes:.0f} minutes of wall time on three cores. You rebuild this file with "
-        "`make crossings`.",
-        "",
-    ]
+    about = ("The specification's supply and temperature ranges allow transistor and passive corners "
+             "that the locked corners do not combine. Each block bench and the function bench ran once "
+             "at each crossing below, and every row of those benches was judged there by signoff. "
+             "Crossings (a) and (b) are the nearest locked corner with vdd changed through signoff's at "
+             "setting. Crossings (c) and (d) are corners added in a configuration that the script "
+             f"generates under {BUILD}, which includes {runs.CONFIG}.")
+    lines = runs.opening(SCRIPT, netlists, "Block benches at the crossings", about, minutes, "crossings")
     lines += runs.markdown(["Crossing", "Corner", "Setting", "Transistors, passives, supply, temperature"],
                            [[f"({label})", corner, at or "", description] for label, corner, at, description in CROSSINGS])
     lines += [

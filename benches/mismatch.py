@@ -84,18 +84,12 @@ def main():
 
     # table
     minutes = (time.monotonic() - start) / 60
-    lines = [runs.stamp(SCRIPT, netlists), "", "# Mismatch at the corners", ""]
-    lines += [
-        "The locked offset row is drawn at tt. Here signoff ran it with 30 fixed seeds at the other "
-        "three corners, and judged mean minus and plus 3 sigma against the limit. Mean and sigma "
-        "are taken back from those two figures. The held error, gain error and supply rejection rows "
-        "ran with 10 fixed seeds at their worst corner, and signoff judged every seed and gives the worst. "
-        f"The runs took {minutes:.0f} minutes of wall time on three cores. You rebuild this file with "
-        "`make mismatch`.",
-        "",
-        "## Offset",
-        "",
-    ]
+    about = ("The locked offset row is drawn at tt. Here signoff ran it with 30 fixed seeds at the other "
+             "three corners, and judged mean minus and plus 3 sigma against the limit. Mean and sigma "
+             "are taken back from those two figures. The held error, gain error and supply rejection rows "
+             "ran with 10 fixed seeds at their worst corner, and signoff judged every seed and gives the worst.")
+    lines = runs.opening(SCRIPT, netlists, "Mismatch at the corners", about, minutes, "mismatch")
+    lines += ["## Offset", ""]
     lines += runs.markdown(["Corner", "Seeds", "Mean (mV)", "Sigma (mV)", "Mean - 3 sigma (mV)",
                             "Mean + 3 sigma (mV)", "Limit (mV)", "Verdict"], offsets)
     lines += ["", "## Held error, gain error and supply rejection", ""]

@@ -184,6 +184,13 @@ def stamp(script, netlists):
             f"on the netlists that signoff printed as {phrase}.")
 
 
+def opening(script, netlists, title, about, minutes, target):
+    """Stamp, title and first paragraph of a generated table."""
+    timing = (f"The runs took {minutes:.0f} minutes of wall time on {CORES} cores. "
+              f"You rebuild this file with `make {target}`.")
+    return [stamp(script, netlists), "", f"# {title}", "", f"{about} {timing}", ""]
+
+
 def markdown(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]

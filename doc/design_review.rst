@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed against the specification before any design work, by reading and
 hand calculation, and a second reading added two cases on test mode and on the extracted
-core (T1 and T2). A review of the first circuit added C1 to C3. Each finding below has the
+core (T1 and T2). A review of the first circuit added C1 to C5. Each finding below has the
 failing case, its severity, the fix and the bench, row or test that covers it now. Figures
 that come from a run name it or the row that prints them.
 
@@ -124,4 +124,29 @@ that come from a run name it or the row that prints them.
        100 um from ``out`` and Cc, with the substrate rings of the pair and the tail
        between them.
      - ``ota_cxv`` in ``signoff/core.toml`` (read from the simulated netlist), and
-       ``gain_error`` on the extracted core
+       ``gain_error`` on the extracted core. The model's ``Cxv/Cs`` term and its
+       ``model_agreement`` row wait for the model (``model_agreement`` in
+       ``signoff/pending``).
+   * - C4
+     - At ff_hot the tmux's in0 gate closes at under 0.3 kOhm onto a 100 pF tester cable
+       parked at 0 V while ``vout`` holds 1.3 V. ``vout`` shares charge toward 0.2 V, the
+       OTA takes about 0.85 us to recover, and X follows through Cs to about -0.1 V, where
+       S_rst's main device conducts into X and leaves 0.5 to 1.4 mV on the sample. At
+       ss_cold the 12.4 kOhm path needs about 8 us to bring the cable within 0.1 mV. The
+       benches' 10 pF cable hides both.
+     - Corrupts the tester's pedestal reading
+     - The current into the cable is limited to what the OTA can supply, or the tester
+       procedure parks the cable near mid-scale first. The datasheet states the cable
+       limit and its time constant.
+     - Not built yet. The test-mode bench with the sequencer and a 100 pF cable starting at
+       0 V at ss_cold and ff_hot is pending (``review-c4`` in ``signoff/pending``).
+   * - C5
+     - Every track starts with a reset to ``vcm``, so the locked agreement figure at the end
+       of the hold sees only 0.002 to 0.073 mV of settling residue. A model with a crossover
+       30 % low at ss_hot, or with no slewing, still meets 0.3 mV while its held error
+       against hold time is wrong.
+     - Costs the model's long records
+     - The locked figure stays. An own row compares the model with the transistors at
+       150 ns into the hold at ss_hot, where about 1 mV of residue is left, against 0.3 mV,
+       and prints the 100 ns figure.
+     - Not built yet. The row waits for the model (``review-c5`` in ``signoff/pending``).
