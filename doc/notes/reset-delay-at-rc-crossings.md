@@ -12,4 +12,4 @@ The delay is a res_high_po chain charging a MIM, read by an inverter whose thres
 
 ## Fix
 
-Not fixed yet, and the row stays open in `signoff/pending` with these figures. With the passives taking 1.66, an RC delay leaves a ratio of 1.13 for transistors, supply and temperature, against 1.44 for temperature alone at tt. The next attempt replaces the resistor with a current taken from the bench's bias current, which does not follow the passive corner, charging the MIM to a threshold that follows vdd. That stage needs a bias port on the phase generator.
+Not fixed yet, and the row stays open in `signoff/pending` with these figures. With the passives taking 1.66, an RC delay leaves a ratio of 1.13 for transistors, supply and temperature, against 1.44 for temperature alone at tt. One res_high_po segment rises only 9 % from -40 to 125 C (an ngspice operating point at tt), so most of the temperature ratio comes from the skewed detector, and a balanced detector would still leave the passives and the resistor's drift at about 1.81. The next attempt replaces the resistor with a current taken from the bench's bias current, which does not follow the passive corner, charging the MIM to a threshold that follows vdd. That stage needs a bias port on the phase generator.
