@@ -52,7 +52,7 @@ def main():
         except runs.RunError as error:
             errors.append(f"Offset at {corner} stopped. {error}")
             continue
-        verdict = row["status"]
+        verdict = row["status"].split()[0]
         offsets.append([corner, OFFSET_SAMPLES, f"{mean:.4g}", f"{sigma:.4g}", f"{mean - 3 * sigma:.4g}",
                         f"{mean + 3 * sigma:.4g}", row["limit"], verdict])
         if verdict.startswith("missed"):
@@ -77,7 +77,7 @@ def main():
                 errors.append(f"{name} at {corner} was {row['status']}. Signoff said {row['detail']}")
                 continue
             seeded.append([name.removesuffix("_seeds"), corner, SEEDED_SAMPLES, runs.figure(row),
-                           row["where"], row["limit"], row["status"]])
+                           row["where"], row["limit"], row["status"].split()[0]])
             if row["status"].startswith("missed"):
                 misses.append(f"{name.removesuffix('_seeds')} at {corner} is {runs.figure(row)} against "
                               f"{row['limit']} ({row['where']}, {row['spread']}).")

@@ -102,7 +102,7 @@ specification's, and rows marked own are the project's own. The full tables are
 | gain_error (%) | at most 0.3 | 0.151 (ss_hot) | 0.157 (ss_hot) | met |
 | pm_track (deg) | at least 60 | 66.3 (ff_hot) | 66.8 (ff_hot) | met |
 | pm_hold (deg) | at least 60 | 68.3 (ff_hot) | 68.9 (ff_hot) | met |
-| psrr at 437.5 kHz (dB) | at least 30 | not run yet | 42.1 (ff_hot) | met |
+| psrr at 437.5 kHz (dB) | at least 30 | 42.8 (ff_hot) | 42.1 (ff_hot) | met |
 | offset, mean plus 3 sigma of 30 samples (mV) | within 12 | 4.36 (tt) | 4.31 (tt) | met |
 | supply_current (uA) | at most 450 | 194 (tt) | 194 (tt) | met |
 | droop over 7.5 us at 125 C (mV, stretch) | at most 2 | 0.47 (ff_hot) | 0.47 (ff_hot) | met |
@@ -124,8 +124,19 @@ layout shares diffusions. The capacitance from `inn` to `out` extracts as zero, 
 error keeps its finite-gain part alone.
 
 The open rows and every part not built yet are listed in `signoff/pending`, each with its
-reason. Mismatch at the slow and fast corners is in `doc/mismatch.md` and the crossings of
-the specification's ranges are in `doc/crossings.md`, both made by make targets outside CI.
+reason.
+
+Two make targets outside CI close the corners on the same netlists. `make mismatch` runs the
+offset bench with 30 fixed seeds at ss_cold, ss_hot and ff_hot, where mean plus and minus
+3 sigma stays within 2.98 to 5.41 mV, and the held and psrr benches with 10 seeds at their
+worst corner, where the worst seed reads 0.108 mV of held error, 0.160 % of gain error and
+41.0 dB of supply rejection. No row is missed (`doc/mismatch.md`). `make crossings` runs every
+block bench and the function bench where the supply, temperature and passive ranges cross
+outside the locked corners. The function row reads 4.3 to 4.9 mV there and the hold settling
+at most 191 ns. The two open stress rows miss there as well, and so does the reset delay
+`phases_t_reset`, with 68.7 ns (ss, low R and C, 1.62 V, -40 C) and 171.9 ns (ff, high R and
+C, 1.98 V, 125 C) against 80 to 150 ns. It stands in `signoff/pending` (`doc/crossings.md`).
+
 The design review is `doc/design_review.rst`, the design notes are in `doc/notes/`, and the
 sizing table is `doc/sizing-table.md`.
 

@@ -4,7 +4,7 @@ The own row `phases_t_reset` holds the delay from p1e rising to p2 falling betwe
 
 ## What failed
 
-At the crossings of `doc/crossings.md` (commit 199f1c2) the phases bench gives 68.7 ns with ss transistors, low R and C, 1.62 V and -40 C, and 171.9 ns with ff transistors, high R and C, 1.98 V and 125 C. The function bench still meets its row at both (4.27 and 4.90 mV), and the hold settling reads 114 and 191 ns.
+In `doc/crossings.md` (`make crossings` of 2026-12-25) the phases bench gives 68.7 ns with ss transistors, low R and C, 1.62 V and -40 C, and 171.9 ns with ff transistors, high R and C, 1.98 V and 125 C. The function bench still meets its row at both (4.27 and 4.90 mV), and the hold settling reads 114 and 191 ns.
 
 ## Cause
 
