@@ -86,8 +86,9 @@ the simulated netlist as the own row `ota_cxv`.
 ## Results
 
 The Extracted column comes from `signoff run signoff/crehold.toml` and
-`signoff run signoff/core.toml` of 2026-12-25, in which every bench simulates the extracted
-OTA and bias mirror and the schematics of the other blocks. The Schematic column comes from
+`signoff run signoff/core.toml` in the clean-clone CI run of 2026-12-25 (see Using it), in
+which every bench simulates the extracted OTA and bias mirror and the schematics of the other
+blocks. The Schematic column comes from
 `signoff sim signoff/crehold.toml BENCH --schematic` of the same netlists on the same day.
 Each cell is the worst figure over the four corners, with its corner. The limits are the
 specification's, and rows marked own are the project's own. The full tables are
@@ -165,7 +166,10 @@ Each command builds `.venv` from `requirements.txt` when it is missing, so a fre
 needs no other step. On a clean clone with an empty HOME, `make sim` built the venv and the
 layouts and passed in 8 minutes on 2026-12-25, and it stopped with an error when its deck was
 broken. `bash .ci/run` installs the system packages it needs and runs `make test`, as CI
-does. Signoff runs the benches in parallel, so a machine with fewer cores takes
+does. On a clean clone with an empty HOME it took 1,079 s of wall time on 8 cores
+(114 CPU-minutes) on 2026-12-25, passed 91 unit tests and ended SIGNOFF PASS for
+`signoff/core.toml` and SIGNOFF OPEN for `signoff/crehold.toml`, with every failing item on
+the open list. Signoff runs the benches in parallel, so a machine with fewer cores takes
 longer.
 
 ## Layout of the repository
