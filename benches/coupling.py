@@ -4,6 +4,8 @@ import os
 import re
 import sys
 
+from stress import logical_lines
+
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
@@ -14,14 +16,8 @@ def spice_number(text):
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
-def subcircuit(text, cell):
-    # join continuation lines, then cut out the cell's body
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+def subcircuit(lines, cell):
+    # cut the cell's body out of the joined lines
     body = None
     for line in lines:
         words = line.split()
@@ -34,8 +30,8 @@ def subcircuit(text, cell):
     raise ValueError(f"no complete subcircuit {cell}")
 
 
-def coupling(text, cell, first, second):
-    body = subcircuit(text, cell)
+def coupling(path, cell, first, second):
+    body = subcircuit(logical_lines(path), cell)
     nets = set(body[0].split()[2:])
     for line in body[1:]:
         words = line.split()
@@ -59,8 +55,7 @@ def main():
     if not path:
         sys.exit("SIGNOFF_NETLIST is not set")
     print(f"reading {path}")
-    with open(path) as netlist:
-        farads = coupling(netlist.read(), "ota", "inn", "out")
+    farads = coupling(path, "ota", "inn", "out")
     print(f"cxv_ff = {farads * 1e15:.4g}")
 
 

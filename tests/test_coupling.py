@@ -8,6 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import coupling  # noqa: E402
+import stress  # noqa: E402
 
 NETLIST = """* extracted
 .subckt ota inp inn out vbn vdd vss
@@ -20,14 +21,27 @@ Cw4 out vss 3e-15
 """
 
 
-def test_known_sum_in_either_order():
-    assert coupling.coupling(NETLIST, "ota", "inn", "out") == pytest.approx(0.65e-15)
-    assert coupling.coupling(NETLIST, "ota", "out", "inn") == pytest.approx(0.65e-15)
+def write(tmp_path, text):
+    path = tmp_path / "ota.spice"
+    path.write_text(text)
+    return path
 
 
-def test_other_pairs_are_not_counted():
-    assert coupling.coupling(NETLIST, "ota", "inn", "vss") == pytest.approx(1.5e-15)
-    assert coupling.coupling(NETLIST, "ota", "inp", "out") == 0.0
+def test_known_sum_in_either_order(tmp_path):
+    path = write(tmp_path, NETLIST)
+    assert coupling.coupling(path, "ota", "inn", "out") == pytest.approx(0.65e-15)
+    assert coupling.coupling(path, "ota", "out", "inn") == pytest.approx(0.65e-15)
+
+
+def test_other_pairs_are_not_counted(tmp_path):
+    path = write(tmp_path, NETLIST)
+    assert coupling.coupling(path, "ota", "inn", "vss") == pytest.approx(1.5e-15)
+    assert coupling.coupling(path, "ota", "inp", "out") == 0.0
+
+
+def test_continued_card_is_read(tmp_path):
+    path = write(tmp_path, NETLIST.replace("Cw1 inn out 0.4f", "Cw1 inn\n+ out 0.4f"))
+    assert coupling.coupling(path, "ota", "inn", "out") == pytest.approx(0.65e-15)
 
 
 def test_suffixes():
@@ -36,21 +50,26 @@ def test_suffixes():
     assert coupling.spice_number("1e-15") == pytest.approx(1e-15)
 
 
-def test_missing_cell_fails():
+def test_missing_cell_fails(tmp_path):
     with pytest.raises(ValueError):
-        coupling.coupling(NETLIST, "bias", "inn", "out")
+        coupling.coupling(write(tmp_path, NETLIST), "bias", "inn", "out")
 
 
-def test_missing_net_fails():
+def test_missing_net_fails(tmp_path):
     with pytest.raises(ValueError):
-        coupling.coupling(NETLIST, "ota", "inn", "x")
+        coupling.coupling(write(tmp_path, NETLIST), "ota", "inn", "x")
 
 
-def test_garbled_value_fails():
+def test_garbled_value_fails(tmp_path):
     with pytest.raises(ValueError):
-        coupling.coupling(NETLIST.replace("0.4f", "zero"), "ota", "inn", "out")
+        coupling.coupling(write(tmp_path, NETLIST.replace("0.4f", "zero")), "ota", "inn", "out")
 
 
-def test_unterminated_cell_fails():
+def test_unterminated_cell_fails(tmp_path):
     with pytest.raises(ValueError):
-        coupling.coupling(NETLIST.replace(".ends\n", ""), "ota", "inn", "out")
+        coupling.coupling(write(tmp_path, NETLIST.replace(".ends\n", "")), "ota", "inn", "out")
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(stress.StressError):
+        coupling.coupling(tmp_path / "none.spice", "ota", "inn", "out")
