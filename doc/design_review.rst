@@ -94,7 +94,8 @@ that come from a run name it or the row that prints them.
    * - T2
      - In test mode ``atest_en`` stays high through track, so S_rst, vout and the mux tie
        X to the tester's cable at every sampling instant. With 100 pF on the pin the
-       testmode deck gives errors of 168 to 188 mV over the four corners.
+       testmode deck gives errors of 171 to 190 mV over the four corners on the extracted
+       core (clean-clone CI run of 2026-12-25).
      - Gives the tester a false pedestal
      - With vout selected, the sequencer registers ``hold_req`` into ``atest_en`` on the
        rising clock edge, so the load is connected only inside a stretched hold.
@@ -118,7 +119,8 @@ that come from a run name it or the row that prints them.
    * - C3
      - A capacitance between the OTA's ``inn`` (X) and ``out`` holds no charge in track
        but lies in parallel with Cs in hold, which lowers the gain by ``Cxv/Cs``, 0.05 %
-       per fF. With 0.151 % from finite gain at ss_hot, 3 fF reaches the 0.3 % row.
+       per fF. With 0.151 % from finite gain at ss_hot on the schematic, 3 fF reaches the
+       0.3 % row.
      - High, costs ``gain_error``
      - Cxv is budgeted at 1 fF. ``inn`` leaves the pair on its lower gate bar, about
        100 um from ``out`` and Cc, with the substrate rings of the pair and the tail
@@ -128,12 +130,12 @@ that come from a run name it or the row that prints them.
        ``model_agreement`` row wait for the model (``model_agreement`` in
        ``signoff/pending``).
    * - C4
-     - At ff_hot the tmux's in0 gate closes at under 0.3 kOhm onto a 100 pF tester cable
-       parked at 0 V while ``vout`` holds 1.3 V. ``vout`` shares charge toward 0.2 V, the
-       OTA takes about 0.85 us to recover, and X follows through Cs to about -0.1 V, where
-       S_rst's main device conducts into X and leaves 0.5 to 1.4 mV on the sample. At
-       ss_cold the 12.4 kOhm path needs about 8 us to bring the cable within 0.1 mV. The
-       benches' 10 pF cable hides both.
+     - In the review's own decks, at ff_hot the tmux's in0 gate closes at under 0.3 kOhm
+       onto a 100 pF tester cable parked at 0 V while ``vout`` holds 1.3 V. ``vout``
+       shares charge toward 0.2 V, the OTA takes about 0.85 us to recover, and X follows
+       through Cs to about -0.1 V, where S_rst's main device conducts into X and leaves
+       0.5 to 1.4 mV on the sample. At ss_cold the 12.4 kOhm path needs about 8 us to bring
+       the cable within 0.1 mV. The benches' 10 pF cable hides both.
      - Corrupts the tester's pedestal reading
      - The current into the cable is limited to what the OTA can supply, or the tester
        procedure parks the cable near mid-scale first. The datasheet states the cable
@@ -142,7 +144,8 @@ that come from a run name it or the row that prints them.
        0 V at ss_cold and ff_hot is pending (``review-c4`` in ``signoff/pending``).
    * - C5
      - Every track starts with a reset to ``vcm``, so the locked agreement figure at the end
-       of the hold sees only 0.002 to 0.073 mV of settling residue. A model with a crossover
+       of the hold sees only 0.002 to 0.073 mV of settling residue in the review's own
+       decks. A model with a crossover
        30 % low at ss_hot, or with no slewing, still meets 0.3 mV while its held error
        against hold time is wrong.
      - Costs the model's long records
