@@ -49,7 +49,8 @@ the benches drive these pins as it will. It must keep these rules.
 - `atest_en` and `atest_sel` change only on a rising clock edge, inside the reset.
 - With `vout` selected, `atest_en` is `hold_req` registered on the rising edge, so the tester's
   load is connected only inside a stretched hold. A 100 pF tester left on the pin through
-  track shifts the sample by up to 190 mV (testmode bench on the extracted core).
+  track shifts the sample by up to 190 mV (testmode bench on the extracted core, CI run of
+  2026-12-25).
 
 ## Drawn core
 
@@ -118,8 +119,9 @@ specification's, and rows marked own are the project's own. The full tables are
 | model_agreement, noise, sequencer and flow rows | | | | not built |
 
 The extracted core moves the rows by little. Against the schematic the held error grows by
-0.019 mV, the gain error by 0.006 % and the hold settling by 9 ns, while the phase margins
-rise by 0.5 to 0.6 degrees and the NMOS pole ratio by 0.03. The schematic carries no wire
+0.019 mV, the gain error by 0.006 % and the hold settling by 9 ns, and the supply rejection
+falls by 0.7 dB, while the phase margins rise by 0.5 to 0.6 degrees and the NMOS pole ratio
+by 0.03. The schematic carries no wire
 estimates for the drawn blocks, and its junction areas are those of single fingers where the
 layout shares diffusions. The capacitance from `inn` to `out` extracts as zero, so the gain
 error keeps its finite-gain part alone.
