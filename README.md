@@ -168,8 +168,8 @@ Each command builds `.venv` from `requirements.txt` when it is missing, so a fre
 needs no other step. On a clean clone with an empty HOME, `make sim` built the venv and the
 layouts and passed in 8 minutes on 2026-12-25, and it stopped with an error when its deck was
 broken. `bash .ci/run` installs the system packages it needs and runs `make test`, as CI
-does. On a clean clone with an empty HOME it took 1,079 s of wall time on 8 cores
-(114 CPU-minutes) on 2026-12-25, passed 91 unit tests and ended SIGNOFF PASS for
+does. On a clean clone with an empty HOME it took 1,033 s of wall time on 8 cores
+(109 CPU-minutes) on 2026-12-25, passed 93 unit tests and ended SIGNOFF PASS for
 `signoff/core.toml` and SIGNOFF OPEN for `signoff/crehold.toml`, with every failing item on
 the open list. Signoff runs the benches in parallel, so a machine with fewer cores takes
 longer.
