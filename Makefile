@@ -11,7 +11,7 @@ CELLS := ota bias
 export PIP_NO_CACHE_DIR := 1
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all sim test layout layout-plots signoff pytest sizing sizing-report mismatch crossings clean
+.PHONY: all sim test layout layout-plots signoff pytest sizing sizing-report mismatch crossings seq flow clean
 
 all: test
 
@@ -53,6 +53,14 @@ signoff: $(PYTHON) layout
 	signoff run $(CONFIG)
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+
+# run the sequencer's benches in Icarus
+seq:
+	bash tb/run.sh
+
+# take the sequencer through the stock flow and time it
+flow:
+	bash flow/run.sh
 
 # characterise the kit and rebuild the sizing table
 sizing: $(PYTHON)

@@ -121,6 +121,7 @@ module crehold_seq_tb;
             fail($sformatf("atest_en %b, atest_sel %b moved with clk low", atest_en, atest_sel));
 
     // time each whole stretch
+    // A netlist's gate delays may move either end by less than 1 ns.
     always @(posedge hold_req)
         rose_at = $realtime;
 
@@ -128,7 +129,7 @@ module crehold_seq_tb;
         fell_at = $realtime;
         #0.5;
         if (stretch_done) begin
-            if (fell_at - rose_at != stretch_count * PERIOD)
+            if (fell_at - rose_at > stretch_count * PERIOD + 1 || fell_at - rose_at < stretch_count * PERIOD - 1)
                 fail($sformatf("a stretch of count %0d lasted %0.1f ns", stretch_count, fell_at - rose_at));
             completed[stretch_count]++;
         end
@@ -197,20 +198,28 @@ module crehold_seq_tb;
         @(posedge hold_req);
         @(posedge clk);
         #60 rst_n = 1'b0;
+        if (clk !== 1'b1 || hold_req !== 1'b1)
+            fail("the reset pulse missed the stretch with clk high");
         #100 rst_n = 1'b1;
         periods(2);
 
         // reset over the falling edge of a stretch, then over a rising edge
         @(posedge clk);
         #200 rst_n = 1'b0;
+        if (hold_req !== 1'b1)
+            fail("the reset over a falling edge missed the stretch");
         @(negedge clk);
         #100 rst_n = 1'b1;
+        if (hold_req !== 1'b0)
+            fail("the reset over a falling edge left hold_req high");
         periods(1);
         @(posedge hold_req);
         @(negedge clk);
         #150 rst_n = 1'b0;
         @(posedge clk);
         #100 rst_n = 1'b1;
+        if (hold_req !== 1'b1 || atest_en !== 1'b0)
+            fail("the reset over a rising edge moved hold_req or left atest_en high");
         periods(8);
 
         // change every input at random moments
