@@ -14,7 +14,13 @@ rclk clk_source clk 1k
 vhold hold_source 0 pwl(0 0 2001n 0 2001.2n {vdd} 2501n {vdd} 2501.2n 0)
 rhold hold_source hold_req 1k
 
-xdut clk hold_req p1e p1eb p1 p1b p2 p2b vdd vss phasegen
+* bias for the reset delay, from the bench current on its own supply
+vbench bench 0 {vdd}
+iref bench ibias 10u
+xbias ibias vbn vdd vss bias
+vcommon vcm 0 0.9
+
+xdut clk hold_req p1e p1eb p1 p1b p2 p2b vbn vcm vdd vss phasegen
 
 * load each phase pair with its real switch
 * The top level hangs one bootsw input and 20 fF of wire on each phase, not the 170 fF first

@@ -32,7 +32,7 @@ cwm m vss 2f
 cwmb mb vss 2f
 .ends phasegen_driver
 
-.subckt phasegen clk hold_req p1e p1eb p1 p1b p2 p2b vdd vss
+.subckt phasegen clk hold_req p1e p1eb p1 p1b p2 p2b vbn vcm vdd vss
 * gate track with the hold request
 * 2 um NAND keeps clk to p1e under 1.5 ns at ss_cold
 xmhp hold_b hold_req vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -46,27 +46,54 @@ xmtn2 trk_n hold_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 * the driver's true output follows trk_b, so the two outputs swap here
 xdrve trk_b p1eb p1e vdd vss phasegen_driver
 
+* reference current for the reset delay
+* Ten units of the 20/2 um bias diode in series carry a tenth of the bench current, about
+* 0.8 uA. A single narrow device strayed 40 % over the corners through its narrow-width threshold.
+xmref0 pbias vbn ref1 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmref1 ref1 vbn ref2 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmref2 ref2 vbn ref3 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmref3 ref3 vbn ref4 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmref4 ref4 vbn ref5 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmref5 ref5 vbn ref6 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmref6 ref6 vbn ref7 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmref7 ref7 vbn ref8 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmref8 ref8 vbn ref9 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmref9 ref9 vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * charge the reset delay in track
-* about 460 kOhm and 0.25 pF, with the detector below, give 97 to 145 ns over the corners
-xmrp rc_top trk_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xr1 rc_top rc_1 vss sky130_fd_pr__res_high_po w=0.35 l=77
-xr2 rc_1 rc_2 vss sky130_fd_pr__res_high_po w=0.35 l=77
-xr3 rc_2 rc_3 vss sky130_fd_pr__res_high_po w=0.35 l=77
-xr4 rc_3 rc_4 vss sky130_fd_pr__res_high_po w=0.35 l=77
-xr5 rc_4 rc_5 vss sky130_fd_pr__res_high_po w=0.35 l=77
-xr6 rc_5 delay vss sky130_fd_pr__res_high_po w=0.35 l=77
-xcd delay vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xmpsource source pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpswitch delay trk_b source vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 7 um of MIM to vcm at 0.8 uA gives 96 to 127 ns over the corners and crossings
+xcd delay vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 
 * empty the delay in hold
-* a long nfet empties 0.25 pF in about 30 ns, slow enough that the falling delay does not kick delay_b below vss
-xmrn delay trk_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* a long nfet empties it over tens of ns, so the detector's outputs fall gently after the sampling instant
+xmempty delay trk_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* detect the delay threshold
-* strong pfet against a long nfet puts the threshold where it offsets the RC corners
-* 1/0.25 um has about the W/L of a 4/1 um pfet with a sixteenth of its gate charge, which kicked delay_b below vss
-xmdp delay_b delay vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmdn delay_b delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmsp reset_done delay_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* compare the delay with vcm
+* The bench's vcm sets the threshold, so neither vdd nor the transistor corner moves it.
+xmtail0 ctail vbn tail1 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmtail1 tail1 vbn tail2 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmtail2 tail2 vbn tail3 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmtail3 tail3 vbn tail4 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmtail4 tail4 vbn tail5 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmtail5 tail5 vbn tail6 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmtail6 tail6 vbn tail7 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmtail7 tail7 vbn tail8 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmtail8 tail8 vbn tail9 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmtail9 tail9 vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmc1 c1 delay ctail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmc2 c2 vcm ctail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcl1 c1 c1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcl2 c2 c1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* slow the falling delay_b
+* A 4 um nfet stretches the edge that ends the reset to a few nanoseconds, as the RC detector did.
+* Passed on at full speed, the comparator's sharp output kicked the acquire gate 0.15 V past vdd at ff_hot.
+xmbp delay_b c2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmbn delay_b c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsp reset_done delay_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsn reset_done delay_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * acquire window from p1e and the reset delay
@@ -74,7 +101,7 @@ xmsn reset_done delay_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as
 * The p1e device sits at vss, so its falling gate cannot kick the stack's middle node below vss.
 xmap1 acq_b p1e vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmap2 acq_b reset_done vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xman1 acq_b reset_done acq_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xman1 acq_b reset_done acq_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xman2 acq_n p1e vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmip acq acq_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmin acq acq_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -98,12 +125,11 @@ xdrv2 g2 p2 p2b vdd vss phasegen_driver
 cwhold hold_b vss 2f
 cwtrk trk_b vss 4f
 cwtrkn trk_n vss 1f
-cwtop rc_top vss 1f
-cwr1 rc_1 vss 1f
-cwr2 rc_2 vss 1f
-cwr3 rc_3 vss 1f
-cwr4 rc_4 vss 1f
-cwr5 rc_5 vss 1f
+cwpbias pbias vss 2f
+cwsource source vss 1f
+cwctail ctail vss 2f
+cwc1 c1 vss 1f
+cwc2 c2 vss 1f
 cwdelay delay vss 2f
 cwdelayb delay_b vss 2f
 cwdone reset_done vss 2f
