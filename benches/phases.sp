@@ -20,7 +20,7 @@ iref bench ibias 10u
 xbias ibias vbn vdd vss bias
 vcommon vcm 0 0.9
 
-xdut clk hold_req p1e p1eb p1 p1b p2 p2b vbn vcm vdd vss phasegen
+xdut clk hold_req p1e p1eb p1 p1b p2 p2b ibias vcm vdd vss phasegen
 
 * load each phase pair with its real switch
 * The top level hangs one bootsw input and 20 fF of wire on each phase, not the 170 fF first

@@ -9,7 +9,7 @@ xbias ibias vbn vdd vss bias
 xota vcm x vout vbn vdd vss ota
 
 * phases
-xphases clk hold_req p1e p1eb p1 p1b p2 p2b vbn vcm vdd vss phasegen
+xphases clk hold_req p1e p1eb p1 p1b p2 p2b ibias vcm vdd vss phasegen
 
 * sampling capacitor and switches
 xsampler vin x b vout p1e p1eb p1 p1b p2 p2b vdd vss fliparound

@@ -32,7 +32,7 @@ cwm m vss 2f
 cwmb mb vss 2f
 .ends phasegen_driver
 
-.subckt phasegen clk hold_req p1e p1eb p1 p1b p2 p2b vbn vcm vdd vss
+.subckt phasegen clk hold_req p1e p1eb p1 p1b p2 p2b ibias vcm vdd vss
 * gate track with the hold request
 * 2 um NAND keeps clk to p1e under 1.5 ns at ss_cold
 xmhp hold_b hold_req vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -41,6 +41,10 @@ xmtp1 trk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 xmtp2 trk_b hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmtn1 trk_b clk trk_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmtn2 trk_n hold_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* hold the stack's middle node
+* With clk low, a falling hold_b kicked trk_n 0.16 V below vss through the lower device's overlap,
+* 2.14 V across the upper one at ff_hot. trk_n barely moves in normal use, so its MIM costs no delay.
+xctrkn trk_n vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * drive p1e from track
 * the driver's true output follows trk_b, so the two outputs swap here
@@ -49,16 +53,18 @@ xdrve trk_b p1eb p1e vdd vss phasegen_driver
 * reference current for the reset delay
 * Ten units of the 20/2 um bias diode in series carry a tenth of the bench current, about
 * 0.8 uA. A single narrow device strayed 40 % over the corners through its narrow-width threshold.
-xmref0 pbias vbn ref1 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmref1 ref1 vbn ref2 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmref2 ref2 vbn ref3 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmref3 ref3 vbn ref4 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmref4 ref4 vbn ref5 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmref5 ref5 vbn ref6 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmref6 ref6 vbn ref7 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmref7 ref7 vbn ref8 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmref8 ref8 vbn ref9 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmref9 ref9 vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* The chain's 3.4 pF of gate hangs on the diode's own node, ahead of the vbn filter. On vbn it slowed
+* the filter fourfold and moved the held output by 0.3 mV between 230 ns and 1.2 us of hold.
+xmref0 pbias ibias ref1 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmref1 ref1 ibias ref2 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmref2 ref2 ibias ref3 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmref3 ref3 ibias ref4 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmref4 ref4 ibias ref5 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmref5 ref5 ibias ref6 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmref6 ref6 ibias ref7 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmref7 ref7 ibias ref8 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmref8 ref8 ibias ref9 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmref9 ref9 ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * charge the reset delay in track
@@ -73,16 +79,10 @@ xmempty delay trk_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 p
 
 * compare the delay with vcm
 * The bench's vcm sets the threshold, so neither vdd nor the transistor corner moves it.
-xmtail0 ctail vbn tail1 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmtail1 tail1 vbn tail2 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmtail2 tail2 vbn tail3 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmtail3 tail3 vbn tail4 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmtail4 tail4 vbn tail5 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmtail5 tail5 vbn tail6 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmtail6 tail6 vbn tail7 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmtail7 tail7 vbn tail8 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmtail8 tail8 vbn tail9 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmtail9 tail9 vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* The tail has its own diode, so the swing of ctail reaches no bias line.
+xmpcopy nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmndiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtail ctail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmc1 c1 delay ctail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmc2 c2 vcm ctail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcl1 c1 c1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -103,6 +103,7 @@ xmap1 acq_b p1e vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd
 xmap2 acq_b reset_done vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xman1 acq_b reset_done acq_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xman2 acq_n p1e vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xcacqn acq_n vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xmip acq acq_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmin acq acq_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -127,7 +128,8 @@ cwtrk trk_b vss 4f
 cwtrkn trk_n vss 1f
 cwpbias pbias vss 2f
 cwsource source vss 1f
-cwctail ctail vss 2f
+cwnbias nbias vss 1f
+cwctail ctail vss 1f
 cwc1 c1 vss 1f
 cwc2 c2 vss 1f
 cwdelay delay vss 2f

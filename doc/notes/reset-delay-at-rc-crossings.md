@@ -1,15 +1,21 @@
 # Reset delay outside its window at the passive crossings
 
-The own row `phases_t_reset` holds the delay from p1e rising to p2 falling between 80 and 150 ns, so that the reset brings `vout` within 50 mV of `vcm` at the slowest corner and still leaves the acquisition time. It is met at the four locked corners (97.6 ns at tt, 109.7 ns at ss_cold, 144.7 ns at ss_hot and 102.4 ns at ff_hot).
+The own row `phases_t_reset` holds the delay from p1e rising to p2 falling between 80 and 150 ns, so that the reset brings `vout` within 50 mV of `vcm` at the slowest corner and still leaves the acquisition time.
 
 ## What failed
 
-In `doc/crossings.md` (`make crossings` of 2026-12-25) the phases bench gives 68.7 ns with ss transistors, low R and C, 1.62 V and -40 C, and 171.9 ns with ff transistors, high R and C, 1.98 V and 125 C. The function bench still meets its row at both (4.27 and 4.90 mV), and the hold settling reads 114 and 191 ns.
+The first phase generator timed the reset with a res_high_po chain charging an 11 um MIM, read by an inverter whose threshold was skewed to offset the locked corners. It met the row at the four locked corners (97.6 to 144.7 ns), but `doc/crossings.md` (`make crossings` at commit aff044f) gave 68.7 ns with ss transistors, low R and C, 1.62 V and -40 C, and 171.9 ns with ff transistors, high R and C, 1.98 V and 125 C.
 
 ## Cause
 
-The delay is a res_high_po chain charging a MIM, read by an inverter whose threshold was skewed to offset the locked corners, which pair ss transistors with high R and C and ff transistors with low R and C. At the crossings the passives and the threshold move the same way. The passives alone leave too little room. At tt, `signoff sim` of the phases bench on a configuration with R and C moved together gave 74.6 ns (low) and 123.6 ns (high), a ratio of 1.66 against the 1.88 that the 80 to 150 ns window allows, and -40 C and 125 C gave 85.5 and 123.3 ns.
+The locked corners pair ss transistors with high R and C and ff transistors with low R and C, and the skewed threshold offset exactly that pairing. At the crossings the passives and the threshold move the same way. The passives alone took a ratio of 1.66 (74.6 and 123.6 ns at tt with R and C moved together) of the 1.88 that the window allows.
 
 ## Fix
 
-Not fixed yet, and the row stays open in `signoff/pending` with these figures. With the passives taking 1.66, an RC delay leaves a ratio of 1.13 for transistors, supply and temperature, against 1.44 for temperature alone at tt. One res_high_po segment rises only 9 % from -40 to 125 C (an ngspice operating point at tt), so most of the temperature ratio comes from the skewed detector, and a balanced detector would still leave the passives and the resistor's drift at about 1.81. The next attempt replaces the resistor with a current taken from the bench's bias current, which does not follow the passive corner, charging the MIM to a threshold that follows vdd. That stage needs a bias port on the phase generator.
+The reset delay is now a ramp. A copy of the bench current charges a 6.5 um MIM from vss, and a comparator ends the reset when the ramp crosses `vcm`. Neither vdd, the resistor corner nor the transistor corner moves the threshold, which leaves the MIM's own spread (2.23 against 1.78 fF/um2, a ratio of 1.25) and a few percent of current. Three details mattered.
+
+- A single 2/2 um device copying the 20/2 um bias diode strayed by 40 % over the corners through its narrow-width threshold. The copy is ten units of the diode in series, which carry a tenth of its current and stay within a few percent of it.
+- That chain has 3.4 pF of gate. On `vbn` it slowed the bias filter about fourfold, and a second chain feeding the comparator's tail kicked `vbn` each time the ramp reset, so the held output moved by 0.37 mV between 230 ns and 1.23 us of hold at ss_hot (held bench). The chain now hangs on the diode's own node `ibias`, ahead of the filter, and the comparator's tail has a local diode fed from the PMOS mirror. The held error at ss_hot is back at 0.104 mV.
+- The comparator's sharp output, passed straight on, drove the acquire gate 0.13 V past vdd at ff_hot. A 4 um nfet slows the falling `delay_b`, a 0.42/1 um nfet slows the acquire NAND's fall, and a 2 um pfet holds `reset_done` against the NAND's edges.
+
+The phase generator gains the ports `ibias` and `vcm`. `signoff sim` of the phases bench gives 110.2 ns at tt, 124.5 ns at ss_cold, 124.2 ns at ss_hot, 99.3 ns at ff_hot, 97.8 ns at ss, low R and C, 1.62 V, -40 C and 125.6 ns at ff, high R and C, 1.98 V, 125 C. The phase generator's average supply current rises to 4.4 uA at tt, inside its 6 uA share, and reads 7.6 uA at ff_hot, where the row does not apply.
