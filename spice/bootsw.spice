@@ -25,9 +25,7 @@ xfollow a g bot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 * lift Cboot's bottom at turn-on
 * Driving the bottom from a while Cboot shares its charge with the gate keeps it from being
 * pulled below vss, where it would overstress the devices gated by on and onb.
-* 0.42/0.3 um lets the gate-on PMOS join the gate to Cboot's top before the bottom rises far.
-* A 1 um lift raised top 2.04 V above the still-low gate at ss, 1.98 V, -40 C.
-xlift a on bot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlift a on bot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * drive the gate-on PMOS
 xpgreset pg on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
