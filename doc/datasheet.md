@@ -1,0 +1,128 @@
+# Crehold track-and-hold
+
+Crehold is a 2 MS/s track-and-hold for the monitoring ADC of a power-management chip on
+SKY130, built from 1.8 V devices only. It samples `vin` (0.5 to 1.3 V, from a source of up to
+1 kOhm) on a 2 pF MIM capacitor and drives the held value into the 2 pF capacitive DAC of a
+SAR converter. It tracks for 270 ns and settles its output within 1 mV in the 230 ns hold
+that follows. A test pin shows the held output or the bias voltage, and a test-mode sequencer
+lets a tester stretch the hold to read droop and pedestal.
+
+The core is a flip-around sampler around a symmetric OTA. In track the OTA is reset into unity
+gain, so the top plate of Cs (node X) sits at `vcm` plus the OTA offset. The reset switch
+opens first and fixes the charge on X, then the input switch opens, then the bottom plate of
+Cs is turned onto `vout`. The OTA drives `vout` until X returns to `vcm` plus the same offset,
+so `vout` equals the sampled input. The OTA's offset cancels and no capacitor ratio sets the
+gain.
+
+## Block diagram
+
+```
+                      +---------- S_rst (bootsw, p1e, tracks vout) ----------+
+                      |                                                      |
+ vin --[1k]-- S_in (bootsw, p1) -- B --|Cs 2 pF|-- X --(-)                   |
+                                  |                    OTA ---+--------------o-- vout --> 2 pF DAC
+                                  |             vcm --(+)     |              |
+                                  +---- S_flip (bootsw, p2, tracks vout) ----+
+                                                              Cc 16 pF + Rz
+ clk, hold_req --> phasegen --> p1e, p1, p2 and complements
+ ibias --> bias --> vbn --> OTA tail          vout, vbn --> tmux --> atest
+ clk, rst_n, test_en, bias_sel, count --> crehold_seq --> hold_req, atest_en, atest_sel
+```
+
+Every switch is the same bootstrapped NMOS, whose gate follows its terminal `a` at a boost of
+about 0.77 vdd. S_rst and S_flip track `vout`, so no bootstrap device touches X. The OTA's
+gain devices are composite series-parallel transistors (PMOS m = 9 of 60/0.5 um units, NMOS
+m = 11 of 4/1 um units) with 1:3 mirrors, and Cc sits in series with a res_high_po zero.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| clk | input | 2 MHz clock, high is track (270 ns), low is hold (230 ns) |
+| hold_req | input | high stretches the hold; from `crehold_seq`, changes only after a falling clk edge |
+| atest_en | input | connects the test pin; from `crehold_seq`, changes only after a rising clk edge |
+| atest_sel | input | low selects `vout`, high selects `vbn`; from `crehold_seq` |
+| ibias | input | 10 uA bias current into the pin |
+| vcm | input | 0.9 V common-mode level, drives gates only |
+| vin | input | 0.5 to 1.3 V, from up to 1 kOhm |
+| vout | output | held value, for the 2 pF DAC |
+| atest | output | test pin, for a tester of at most 100 pF in parallel with 10 MOhm |
+
+The test-mode sequencer `crehold_seq` (rtl/crehold_seq.sv) is synthesised with the chip's
+logic and placed beside the IP.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | the IP's clock |
+| rst_n | input | reset, low active, taken on the falling clock edge |
+| test_en | input | test mode |
+| bias_sel | input | high puts `vbn` on the test pin |
+| count[3:0] | input | stretch in clock periods, taken at the start of each stretch |
+| hold_req, atest_en, atest_sel | output | to the IP's pins of the same names |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| vdd | 1.62 | 1.8 | 1.98 | V |
+| Junction temperature | -40 | 27 | 125 | C |
+| clk frequency (high 270 ns, low 230 ns) | | 2 | | MHz |
+| clk edges at the pin, 10 to 90 % | | 0.2 | | ns |
+| ibias | | 10 | | uA |
+| vcm | | 0.9 | | V |
+| vin | 0.5 | | 1.3 | V |
+| Source resistance at vin | | | 1 | kOhm |
+| Load on vout | | 2 | | pF |
+
+## Operation
+
+A track begins when `clk` rises. The reset switch closes while the flip switch is still
+closed, so the OTA returns `vout`, X and the bottom plate B to `vcm`. After `t_reset` the flip
+switch opens and the input switch closes, and Cs follows `vin` for the rest of the track. When
+`clk` falls the reset switch opens first (the sampling instant), then the input switch, then
+the flip switch closes and the hold begins. Every switch closes with its two terminals within
+0.4 V of each other, and no charge of one sample survives into the next.
+
+`t_reset` is timed by a copy of the bench current that charges a MIM up to `vcm`, so it
+follows neither vdd nor the resistor corner. The phase generator keeps these times at every
+corner (phases bench):
+
+| Event | Timing |
+|---|---|
+| clk rises to p1e rising (reset) | under 1 ns |
+| p1e rising to p2 falling (`t_reset`) | 80 to 150 ns; 99 ns at ff_hot to 125 ns at ss_cold |
+| p2 falling to p1 rising, p1e falling to p1 falling, p1 falling to p2 rising | 0.3 to 3 ns each |
+| clk falling at the pin to p1e falling (sampling instant) | at most 1.5 ns; 0.61 ns at ss_cold |
+
+### Start-up
+
+The bootstrap capacitors charge only on clock phases, and the bias filter settles in about
+100 ns. After vdd reaches its final value, discard the first two samples. The third sample
+meets every row of the tables below. The function bench ramps vdd to end 10 ns into a track
+and judges only the samples from the fourth period on, so the start-up latency from power-up
+is three clock periods (1.5 us) after vdd is final.
+
+## Electrical characteristics
+
+Figures come from the kit's transistors (every analog block as transistors, the OTA and bias
+mirror simulated from their extracted layout), from the Python model where marked, or from the
+sequencer's RTL and routed netlist. The rows and limits are those of `signoff/crehold.toml`
+and `signoff/core.toml`.
+
+<!-- characteristics: generated by doc/characteristics.py, do not edit by hand -->
+<!-- end of generated characteristics -->
+
+## Area
+
+| Cell | Area (um2) | Source |
+|---|---|---|
+| ota (with Cc and Rz) | 35,003 | drawn, `ota.area_um2` of `signoff run signoff/core.toml` |
+| bias | 2,921 | drawn, `bias.area_um2` |
+| fliparound (Cs and three bootsw) | about 2,100 | estimate: 2 pF of MIM at 1,200 um2 and about 300 um2 a switch |
+| phasegen | about 2,600 | estimate: 110 small devices, ten 20/2 um units, 110 um2 of MIM |
+| tmux | about 600 | estimate: two 100 um transmission gates and the break-before-make logic |
+| whole IP | about 49,000 | the sum with 15 % for the top-level wiring, which is not drawn |
+| crehold_seq | see the flow | placed and routed by the kit's stock flow, `flow/run.sh` |
+
+![OTA layout](plots/ota_layout.png)
