@@ -1,0 +1,1 @@
+"""Crehold behavioural model"""

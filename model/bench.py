@@ -1,0 +1,216 @@
+"""Model against transistors at one corner"""
+
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+from . import blocks as decks
+from . import equations, held
+from .blocks import ROOT, BlockError
+from .equations import BOLTZMANN, VCM
+from .held import LEVELS, Blocks
+
+CASES = ((0.5, 1.3), (1.3, 0.5))
+HOLD_TIMES = (100, 150, 229)
+
+RON = ["open_b_ff", "ron_05_ohm", "ron_09_ohm", "ron_13_ohm"]
+SWITCH = ["reset_ns", "acquire_ns", "sample_ns", "flip_ns", "window_fc", "x_move_mv"]
+BIAS = ["vbn_v", "tail_ua"]
+OTA = ([f"gain_{level}_db" for level in ("05", "09", "13")]
+       + [f"{kind}_{level}_ua" for kind in ("source", "sink") for level in ("05", "09", "13")]
+       + [f"hold_{kind}_{level}_{unit}" for kind, unit in (("fc", "mhz"), ("pm", "deg")) for level in ("05", "09", "13")]
+       + ["pmos_pole_mhz", "nmos_pole_mhz", "load_pf", "zero_mhz", "cc_pf", "gm_us", "inn_ff", "cs_pf",
+          "track_fc_mhz", "track_pm_deg", "noise_points", "resistor_ohm", "resistor_density"])
+TRANSFER = ["transfer_points"]
+CIRCUIT = [f"{sample}_{hold}_mv" for hold in HOLD_TIMES for sample in ("rise", "fall")]
+
+
+def say(text):
+    print(f"model bench: {text}", flush=True)
+
+
+def environment():
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BlockError(f"{', '.join(missing)} not set; run the bench through signoff")
+    return {name: os.environ[name] for name in names}
+
+
+def schematic_figures():
+    """Sizes and wire estimates of the blocks that are simulated as schematics."""
+    fliparound = ROOT / "spice" / "fliparound.spice"
+    top = ROOT / "spice" / "crehold.spice"
+    cs_w, cs_l = decks.instance_size(fliparound, "xcs", "fliparound")
+    dac_w, dac_l = decks.instance_size(ROOT / "benches" / "fixture.inc", "xdac")
+    return {
+        "cs_w": cs_w, "cs_l": cs_l, "dac_w": dac_w, "dac_l": dac_l,
+        "cx_wire": decks.capacitance(fliparound, "fliparound", "x", "vss") + decks.capacitance(top, "crehold", "x", "vss"),
+        "cb_wire": decks.capacitance(fliparound, "fliparound", "b", "vss"),
+        "cvout_wire": decks.capacitance(top, "crehold", "vout", "vss"),
+    }
+
+
+def netlist_figures(netlist):
+    """X-to-vout coupling and X's wiring in the extracted OTA."""
+    return {"cxv": decks.capacitance(netlist, "ota", "inn", "out"),
+            "inn_wiring": decks.net_capacitance(netlist, "ota", "inn", excluded=("out",))}
+
+
+def block_figures(folder, header, netlist, schematic, temperature, cases=CASES):
+    """Run the bootsw, bias and OTA decks in order, each feeding the next."""
+    say("bootsw resistance and open capacitance")
+    ron = decks.run_deck("ron", folder, header, netlist, RON, {})
+    ron_09 = ron["ron_09_ohm"]
+
+    injected = {}
+    timing = None
+    for previous, level in cases:
+        say(f"reset switch opening, {level} V after {previous} V")
+        parameters = {key: schematic[key] for key in ("cs_w", "cs_l", "dac_w", "dac_l", "cx_wire", "cb_wire", "cvout_wire")}
+        parameters |= {"previous": previous, "input": level}
+        label = f"switch_{previous:g}_{level:g}".replace(".", "")
+        switch = decks.run_deck("switch", folder, header, netlist, SWITCH, parameters, label)
+        injected[previous, level] = equations.injected_charge(switch["window_fc"] * 1e-15, ron["open_b_ff"] * 1e-15,
+                                                              switch["x_move_mv"] * 1e-3)
+        timing = timing or switch
+
+    say("bias")
+    bias = decks.run_deck("bias", folder, header, netlist, BIAS, {})
+
+    say("OTA gain, output current, loops and noise")
+    cx_outside = schematic["cx_wire"] + ron["open_b_ff"] * 1e-15
+    parameters = {key: schematic[key] for key in ("cs_w", "cs_l", "dac_w", "dac_l", "cvout_wire")}
+    parameters |= {"ron_flip": ron_09, "ron_reset": ron_09, "ron_input": ron_09, "cx_outside": cx_outside,
+                   "cb_outside": schematic["cb_wire"] + 2 * ron["open_b_ff"] * 1e-15}
+    ota = decks.run_deck("ota", folder, header, netlist, OTA, parameters)
+    ratio = ota["resistor_density"] / math.sqrt(4 * BOLTZMANN * (temperature + 273.15) * ota["resistor_ohm"])
+    if not 0.9 < ratio < 1.1:
+        raise BlockError(f"a res_high_po makes {ratio:.3g} of its thermal noise in .noise, so Rz's noise is not counted")
+    ota["resistor_noise_ratio"] = ratio
+    frequency, density = decks.noise_density(Path(folder) / "ota_noise.txt")
+
+    say("OTA output current against its input")
+    decks.run_deck("transfer", folder, header, netlist, TRANSFER, {})
+    transfers = tuple(decks.transfer_curve(Path(folder) / f"ota_transfer_{level:g}.txt") for level in LEVELS)
+    return ron, timing, injected, bias, ota, frequency, density, transfers
+
+
+def build(temperature, schematic, coupling, ron, timing, injected, ota, frequency, density, transfers):
+    """The model's parameters from the block figures."""
+    cs = ota["cs_pf"] * 1e-12
+    cx = (ota["inn_ff"] + ron["open_b_ff"]) * 1e-15 - coupling["cxv"] + schematic["cx_wire"]
+    levels = ("05", "09", "13")
+    return Blocks(
+        temperature=temperature, cs=cs, cx=cx, cxv=coupling["cxv"], load=ota["load_pf"] * 1e-12,
+        gains_db=tuple(ota[f"gain_{level}_db"] for level in levels),
+        sources=tuple(ota[f"source_{level}_ua"] * 1e-6 for level in levels),
+        sinks=tuple(ota[f"sink_{level}_ua"] * 1e-6 for level in levels),
+        hold_crossovers=tuple(ota[f"hold_fc_{level}_mhz"] * 1e6 for level in levels),
+        hold_margins=tuple(ota[f"hold_pm_{level}_deg"] for level in levels),
+        transfers=transfers, pmos_pole=2 * math.pi * ota["pmos_pole_mhz"] * 1e6,
+        nmos_pole=2 * math.pi * ota["nmos_pole_mhz"] * 1e6, zero=2 * math.pi * ota["zero_mhz"] * 1e6,
+        compensation=ota["cc_pf"] * 1e-12,
+        track_crossover=ota["track_fc_mhz"] * 1e6, track_margin=ota["track_pm_deg"],
+        acquire_delay=timing["acquire_ns"] * 1e-9, sample_delay=timing["sample_ns"] * 1e-9,
+        flip_delay=timing["flip_ns"] * 1e-9, injected=injected,
+        noise_frequency=frequency, noise_density=density)
+
+
+def report(ron, timing, injected, bias, ota, coupling, blocks):
+    """Print the block figures, each naming its deck, and the model's own figures."""
+    print(f"transistors, bootsw deck: on-resistance {ron['ron_05_ohm']:.0f}, {ron['ron_09_ohm']:.0f}, "
+          f"{ron['ron_13_ohm']:.0f} Ohm at 0.5, 0.9, 1.3 V, open capacitance {ron['open_b_ff']:.2f} fF")
+    print(f"transistors, bootsw deck: S_rst leaves {injected[CASES[0]] * 1e15:.3f} fC on X for 1.3 V after 0.5 V, "
+          f"{injected[CASES[1]] * 1e15:.3f} fC for 0.5 V after 1.3 V")
+    print(f"transistors, bootsw deck: acquire {timing['acquire_ns']:.1f} ns after the rising clock, "
+          f"flip {timing['flip_ns']:.2f} ns after the falling clock")
+    print(f"transistors, bias deck: vbn {bias['vbn_v']:.4f} V, tail {bias['tail_ua']:.1f} uA")
+    print(f"transistors, OTA deck: gain {ota['gain_05_db']:.1f}, {ota['gain_09_db']:.1f}, {ota['gain_13_db']:.1f} dB "
+          f"at 0.5, 0.9, 1.3 V, Gm {ota['gm_us']:.0f} uS")
+    print(f"transistors, OTA deck: output current {ota['source_13_ua']:.1f} uA up to 1.3 V, "
+          f"{ota['sink_05_ua']:.1f} uA down to 0.5 V, load {ota['load_pf']:.2f} pF with Cc {ota['cc_pf']:.2f} pF, "
+          f"Rz zero {ota['zero_mhz']:.2f} MHz")
+    print(f"transistors, OTA deck: hold loop {ota['hold_fc_09_mhz']:.2f} MHz at {ota['hold_pm_09_deg']:.1f} deg, "
+          f"track loop {ota['track_fc_mhz']:.2f} MHz at {ota['track_pm_deg']:.1f} deg, mirror poles "
+          f"{ota['pmos_pole_mhz']:.1f} and {ota['nmos_pole_mhz']:.1f} MHz")
+    print(f"transistors, OTA deck: a res_high_po makes {ota['resistor_noise_ratio']:.3f} of 4kTR in .noise, so Rz's noise counts")
+    print(f"netlist: Cs {blocks.cs * 1e12:.4f} pF, X {blocks.cx * 1e15:.1f} fF with {coupling['inn_wiring'] * 1e15:.2f} fF "
+          f"of the extracted OTA's wiring, inn to out {coupling['cxv'] * 1e15:.3f} fF, beta {blocks.beta:.4f}")
+    amplifier = held.amplifier(blocks, VCM)
+    crossover, margin = equations.crossover_and_margin(amplifier, blocks.beta)
+    print(f"model: hold loop {crossover / 1e6:.2f} MHz at {margin:.1f} deg with an excess pole at "
+          f"{amplifier.excess_pole / 2e6 / math.pi:.0f} MHz")
+    print(f"model: slew rate {held.slew_rate(blocks, LEVELS[-1]) * 1e-6:.2f} V/us up, "
+          f"{held.slew_rate(blocks, LEVELS[0]) * 1e-6:.2f} V/us down, into {blocks.hold_load * 1e12:.2f} pF")
+
+
+def compare(blocks, transistors):
+    """Print model and transistors for each counted sample; return the largest difference at each hold time."""
+    worst = {}
+    for hold in HOLD_TIMES:
+        model, measured = {}, {}
+        for previous, level in CASES:
+            sample = "rise" if level > previous else "fall"
+            model[sample] = 1e3 * float(held.held_error(blocks, previous, level, hold * 1e-9))
+            measured[sample] = transistors[f"{sample}_{hold}_mv"]
+            print(f"model_{sample}_{hold}_mv = {model[sample]:.4f}   from the model, {level} V after {previous} V, "
+                  f"{hold} ns into the hold")
+            print(f"transistors_{sample}_{hold}_mv = {measured[sample]:.4f}   from the transistors, whole circuit")
+        worst[hold] = held.largest_difference(model, measured)
+    return worst
+
+
+def main():
+    started = time.monotonic()
+    circuit = None
+    try:
+        env = environment()
+        folder = Path(env["SIGNOFF_DIR"])
+        header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+        temperature = float(env["SIGNOFF_TEMP"])
+        say(f"corner {env['SIGNOFF_CORNER']}, run folder {folder}")
+
+        # run the whole circuit beside the block decks
+        say("whole circuit on transistors, 0.5 V then 1.3 V then 0.5 V")
+        circuit = decks.start_deck("circuit", folder, header, netlist)
+
+        schematic = schematic_figures()
+        coupling = netlist_figures(netlist)
+        ron, timing, injected, bias, ota, frequency, density, transfers = block_figures(
+            folder, header, netlist, schematic, temperature)
+        blocks = build(temperature, schematic, coupling, ron, timing, injected, ota, frequency, density, transfers)
+        report(ron, timing, injected, bias, ota, coupling, blocks)
+
+        # model figures
+        say("model settling")
+        settle = held.settling_time(blocks)
+        noise, track, hold = held.noise(blocks)
+
+        say("waiting for the whole circuit")
+        transistors = decks.finish_deck(*circuit, CIRCUIT, minutes=25)
+        worst = compare(blocks, transistors)
+    except (BlockError, ValueError) as error:
+        print(f"model bench: failed: {error}", file=sys.stderr)
+        return 1
+    finally:
+        if circuit and circuit[0].poll() is None:
+            circuit[0].kill()
+
+    print(f"model: OTA noise {track * 1e6:.1f} uV on X in track and {hold * 1e6:.1f} uV input-referred in hold, rms, "
+          f"from .noise over each loop's bandwidth")
+    print(f"gain_error_pct = {held.gain_error_pct(blocks):.4f}   from the model")
+    print(f"offset_mv = {1e3 * held.pedestal(blocks):.4f}   from the model, the pedestal of a sample at vcm")
+    print(f"settle_ns = {settle * 1e9:.2f}   from the model, to 0.3 mV after 0.4 V steps from vcm")
+    print(f"noise_uv = {noise * 1e6:.2f}   from the model, an estimate: ngspice has no periodic noise analysis")
+    print(f"agreement_100_mv = {worst[100]:.4f}   model against transistors, 100 ns into the hold")
+    print(f"agreement_150_mv = {worst[150]:.4f}   model against transistors, 150 ns into the hold")
+    print(f"agreement_mv = {worst[229]:.4f}   model against transistors, end of the hold")
+    say(f"done in {time.monotonic() - started:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

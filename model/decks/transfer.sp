@@ -1,0 +1,32 @@
+* Crehold model: OTA output current
+
+.option num_threads=1
+.include "$SIGNOFF_HEADER"
+.include "$SIGNOFF_NETLIST"
+
+* supplies and the bench current
+vsupply vdd 0 {vdd}
+vground vss 0 0
+vreference vbench 0 {vdd}
+iref vbench ibias 10u
+
+* OTA with its output held at a level and inn swept around vcm
+xbias ibias vbn vdd vss bias
+vplus inp 0 0.9
+vminus inn 0 0.9
+xota inp inn out vbn vdd vss ota
+vforce out 0 0.9
+
+.control
+* output current against inn at each output level, written for the model
+* i(vforce) is the current that the OTA drives into vout.
+foreach level 0.5 0.9 1.3
+  alter vforce dc = $level
+  dc vminus 0.55 1.25 0.01
+  let output_a = i(vforce)
+  wrdata ota_transfer_{$level}.txt output_a
+end
+let transfer_points = length(output_a)
+echo "transfer_points = $&transfer_points"
+.endc
+.end

@@ -1,0 +1,247 @@
+"""Held-output equations"""
+
+import math
+from dataclasses import dataclass, replace
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+VCM = 0.9
+
+
+# hold and track loops
+
+def loop_poles(crossover_hz, margin_deg):
+    """Closed-loop poles (rad/s) of the two-pole loop K/(s(1 + s/p2)) with this crossover and margin."""
+    if crossover_hz <= 0 or not 0 < margin_deg < 90:
+        raise ValueError(f"no two-pole loop has a crossover of {crossover_hz:g} Hz and {margin_deg:g} degrees")
+    crossover = 2 * math.pi * crossover_hz
+    second = crossover * math.tan(math.radians(margin_deg))
+    unity = crossover * math.hypot(1, crossover / second)
+    return np.roots([1, second, unity * second])
+
+
+def release(t, error, slope, poles):
+    """Error of a second-order loop let go at this error and slope, t seconds later."""
+    first, second = poles
+    # Equal poles (a margin of exactly 76.3 degrees) have no two-exponential form; part them.
+    if abs(first - second) < 1e-6 * abs(first):
+        first, second = first * (1 + 1e-6), second * (1 - 1e-6)
+    weight = (slope - second * error) / (first - second)
+    t = np.asarray(t, dtype=float)
+    return (weight * np.exp(first * t) + (error - weight) * np.exp(second * t)).real
+
+
+@dataclass
+class Amplifier:
+    """The OTA in the hold loop, from its block figures.
+
+    The input pair's current, read from the OTA's DC output current against its input,
+    reaches vout through the mirrors: half directly through the PMOS mirror pole, half through
+    the PMOS and then the NMOS mirror pole. An excess pole stands for the loop's other phase lag.
+    vout carries its fast load in parallel with Cc in series with Rz.
+    """
+    input_voltage: np.ndarray
+    output_current: np.ndarray
+    pmos_pole: float
+    nmos_pole: float
+    excess_pole: float
+    fast_load: float
+    compensation: float
+    zero: float
+
+    @property
+    def resistance(self):
+        return 1 / (self.zero * self.compensation)
+
+    @property
+    def quiescent(self):
+        """Current of each mirror at balance, at the output's scale: half the tail-limited current."""
+        return float(self.output_current[0] - self.output_current[-1]) / 4
+
+    @property
+    def balance(self):
+        """Input at which the output current is zero."""
+        return float(np.interp(0.0, -self.output_current, self.input_voltage))
+
+    @property
+    def transconductance(self):
+        step = 1e-3
+        return float(np.interp(self.balance - step, self.input_voltage, self.output_current)
+                     - np.interp(self.balance + step, self.input_voltage, self.output_current)) / (2 * step)
+
+
+def loop_gain(frequency, amplifier, beta):
+    """Hold-loop gain of the amplifier, linearised at balance."""
+    s = 2j * math.pi * np.asarray(frequency)
+    mirrors = (0.5 + 0.5 / (1 + s / amplifier.nmos_pole)) / ((1 + s / amplifier.pmos_pole) * (1 + s / amplifier.excess_pole))
+    admittance = s * amplifier.fast_load + s * amplifier.compensation / (1 + s / amplifier.zero)
+    return amplifier.transconductance * beta * mirrors / admittance
+
+
+def crossover_and_margin(amplifier, beta):
+    frequency = np.logspace(4, 10, 6001)
+    gain = loop_gain(frequency, amplifier, beta)
+    index = int(np.argmax(np.abs(gain) < 1))
+    if index == 0:
+        raise ValueError("the hold loop has no crossover between 10 kHz and 10 GHz")
+
+    # interpolate between the grid points on either side, in log magnitude and log frequency
+    above, below = np.log(np.abs(gain[index - 1])), np.log(np.abs(gain[index]))
+    share = above / (above - below)
+    crossover = frequency[index - 1] * (frequency[index] / frequency[index - 1]) ** share
+    phase = np.unwrap(np.angle(gain[index - 1:index + 1]))
+    return float(crossover), 180 + math.degrees(phase[0] + share * (phase[1] - phase[0]))
+
+
+def excess_pole(amplifier, beta, margin_deg, iterations=60):
+    """Excess pole (rad/s) that gives the amplifier's loop the measured phase margin."""
+    low, high = 2 * math.pi * 1e6, 2 * math.pi * 1e11
+    for _ in range(iterations):
+        middle = math.sqrt(low * high)
+        trial = replace(amplifier, excess_pole=middle)
+        if crossover_and_margin(trial, beta)[1] > margin_deg:
+            high = middle
+        else:
+            low = middle
+    if high > 2 * math.pi * 0.99e11:
+        raise ValueError(f"the mirrors and Rz leave less than {margin_deg:.1f} degrees of margin without an excess pole")
+    return math.sqrt(low * high)
+
+
+def hold_settling(t, step, amplifier, beta, resolution=0.05e-9):
+    """vout minus its final value, t seconds after the flip, for an error of step at the flip.
+
+    The pair's current saturates at the tail-limited current as the measured output current
+    does, so vout slews into Cc and the load until the error is near SR/wc and then settles
+    on the mirrors and the Rz zero. Integrated by fourth-order Runge-Kutta.
+    """
+    quiescent = amplifier.quiescent
+
+    def mirror_pole(pole, deviation):
+        # A mirror's pole follows its diode's transconductance, which follows the diode's
+        # current as in weak inversion. A side that the pair turns off recovers slowly, from
+        # a floor of 5 % of its current.
+        return pole * max(1 + deviation / quiescent, 0.05)
+
+    t = np.asarray(t, dtype=float)
+    horizon = max(float(np.max(t)), 0.0)
+    balance = amplifier.balance
+
+    # keep the step inside Runge-Kutta's stable range for the fastest rate of the loop
+    fastest = max(amplifier.excess_pole, 2 * amplifier.pmos_pole, 2 * amplifier.nmos_pole,
+                  amplifier.zero * (1 + amplifier.compensation / amplifier.fast_load),
+                  amplifier.transconductance * beta / amplifier.fast_load)
+    resolution = min(resolution, 1 / fastest)
+    steps = int(math.ceil(horizon / resolution)) + 1
+    if steps > 2_000_000:
+        raise ValueError(f"the loop's fastest rate of {fastest:.3g}/s needs {steps} steps")
+
+    # states: pair current, two PMOS mirror currents and the NMOS mirror current (each from its
+    # balance), vout error, Cc voltage
+    def slope(state):
+        pair, direct, through, sink, error, held = state
+        pair_target = np.interp(balance + beta * error, amplifier.input_voltage, amplifier.output_current)
+        branch = (error - held) / amplifier.resistance
+        return np.array([
+            amplifier.excess_pole * (pair_target - pair),
+            mirror_pole(amplifier.pmos_pole, direct) * (pair / 2 - direct),
+            mirror_pole(amplifier.pmos_pole, through) * (-pair / 2 - through),
+            mirror_pole(amplifier.nmos_pole, sink) * (through - sink),
+            (direct - sink - branch) / amplifier.fast_load,
+            branch / amplifier.compensation,
+        ])
+
+    state = np.array([0.0, 0.0, 0.0, 0.0, step, step])
+    trace = np.empty(steps + 1)
+    trace[0] = step
+    for index in range(steps):
+        first = slope(state)
+        second = slope(state + resolution / 2 * first)
+        third = slope(state + resolution / 2 * second)
+        fourth = slope(state + resolution * third)
+        state = state + resolution / 6 * (first + 2 * second + 2 * third + fourth)
+        trace[index + 1] = state[4]
+    grid = np.arange(steps + 1) * resolution
+    return np.where(t < 0, step, np.interp(t, grid, trace))
+
+
+def settling_time(step, amplifier, beta, bound, horizon=1e-6):
+    """Last time within the horizon at which the hold settling error exceeds the bound."""
+    t = np.arange(0, horizon, 0.1e-9)
+    outside = np.abs(hold_settling(t, step, amplifier, beta)) > bound
+    if outside[-1]:
+        raise ValueError(f"the error is still above {bound:g} V after {horizon:g} s")
+    return float(t[outside][-1]) if outside.any() else 0.0
+
+
+# gain
+
+def finite_gain_error(level, levels, gains_db, beta):
+    """Held error from the OTA's finite gain, vout moved from vcm to level.
+
+    X must move by the integral of dv/A over the output's path, and X's move reaches vout
+    divided by beta. A is interpolated in dB between the measured output levels.
+    """
+    path = np.linspace(VCM, level, 201)
+    inverse_gain = 10 ** (-np.interp(path, levels, gains_db) / 20)
+    moved = np.trapezoid(inverse_gain, path)
+    return -moved / beta
+
+
+def coupling_error(level, cxv, cs):
+    """Held error from the capacitance between X and vout, in parallel with Cs in hold."""
+    return -(level - VCM) * cxv / cs
+
+
+def feedback_factor(cs, cx):
+    return cs / (cs + cx)
+
+
+# offset
+
+def injected_charge(window, open_capacitance, x_move):
+    """Charge that S_rst leaves on X, from the charge through it over a window in which X moved.
+
+    The part that charged S_rst's own open capacitance as X moved returns when X comes back.
+    """
+    return window + open_capacitance * x_move
+
+
+def pedestal(injected, cs):
+    """Held error from the charge that S_rst injects into X as it opens (negative for electrons)."""
+    return -injected / cs
+
+
+def track_residue(level, cs, load, crossover_hz, margin_deg, acquire_time):
+    """X at the sampling instant against its settled track level.
+
+    S_in's closing kicks X and vout together by the input's distance from vcm times Cs over
+    the node's capacitance, and the unity-gain loop has acquire_time to remove it.
+    """
+    kick = (level - VCM) * cs / (cs + load)
+    return float(release(acquire_time, kick, 0.0, loop_poles(crossover_hz, margin_deg)))
+
+
+def residue_error(residue, beta):
+    """Held error from X's residue at the sampling instant."""
+    return -residue / beta
+
+
+# noise
+
+def closed_loop_noise(frequency, density, crossover_hz, margin_deg):
+    """rms of an input-referred noise density through the closed two-pole loop."""
+    first, second = loop_poles(crossover_hz, margin_deg)
+    s = 2j * math.pi * np.asarray(frequency)
+    response = first * second / ((s - first) * (s - second))
+    return math.sqrt(np.trapezoid(np.asarray(density) ** 2 * np.abs(response) ** 2, frequency))
+
+
+def held_noise(temperature_c, cs, beta, track_rms, hold_rms):
+    """rms held noise: kT/C sampled on X, the OTA's track noise frozen on X, and its hold noise.
+
+    Both X terms reach vout divided by beta, and the hold noise is input-referred.
+    """
+    sampled = BOLTZMANN * (temperature_c + 273.15) / (cs * beta)
+    return math.sqrt(sampled + (track_rms ** 2 + hold_rms ** 2) / beta ** 2)
