@@ -11,7 +11,7 @@ CELLS := ota bias
 export PIP_NO_CACHE_DIR := 1
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all sim test layout layout-plots signoff pytest sizing sizing-report mismatch crossings clean
+.PHONY: all sim test layout layout-plots signoff pytest sizing sizing-report mismatch crossings model-records clean
 
 all: test
 
@@ -70,6 +70,11 @@ mismatch: $(PYTHON) layout
 
 crossings: $(PYTHON) layout
 	$(PYTHON) benches/crossings.py --table doc/crossings.md
+
+# records on the model at every corner, outside CI
+model-records: $(PYTHON) layout
+	mkdir -p $(MPLCONFIGDIR)
+	$(PYTHON) -m model.records --document doc/model-records.md --plots doc/plots
 
 clean:
 	rm -rf build

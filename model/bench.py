@@ -59,47 +59,67 @@ def netlist_figures(netlist):
             "inn_wiring": decks.net_capacitance(netlist, "ota", "inn", excluded=("out",))}
 
 
-def block_figures(folder, header, netlist, schematic, temperature, cases=CASES):
-    """Run the bootsw, bias and OTA decks in order, each feeding the next."""
-    say("bootsw resistance and open capacitance")
-    ron = decks.run_deck("ron", folder, header, netlist, RON, {})
-    ron_09 = ron["ron_09_ohm"]
+def switch_label(previous, level):
+    return f"switch_{previous:g}_{level:g}".replace(".", "")
 
-    injected = {}
-    timing = None
+
+def run_blocks(folder, header, netlist, schematic, cases=CASES):
+    """Run the bootsw, bias and OTA decks in order, each feeding the next; their logs stay in the folder."""
+    say("bootsw resistance and open capacitance")
+    ron = decks.run_deck("ron", folder, header, netlist, RON)
+
     for previous, level in cases:
         say(f"reset switch opening, {level} V after {previous} V")
         parameters = {key: schematic[key] for key in ("cs_w", "cs_l", "dac_w", "dac_l", "cx_wire", "cb_wire", "cvout_wire")}
         parameters |= {"previous": previous, "input": level}
-        label = f"switch_{previous:g}_{level:g}".replace(".", "")
-        switch = decks.run_deck("switch", folder, header, netlist, SWITCH, parameters, label)
-        injected[previous, level] = equations.injected_charge(switch["window_fc"] * 1e-15, ron["open_b_ff"] * 1e-15,
-                                                              switch["x_move_mv"] * 1e-3)
-        timing = timing or switch
+        decks.run_deck("switch", folder, header, netlist, SWITCH, parameters, switch_label(previous, level))
 
     say("bias")
-    bias = decks.run_deck("bias", folder, header, netlist, BIAS, {})
+    decks.run_deck("bias", folder, header, netlist, BIAS)
 
     say("OTA gain, output current, loops and noise")
-    cx_outside = schematic["cx_wire"] + ron["open_b_ff"] * 1e-15
     parameters = {key: schematic[key] for key in ("cs_w", "cs_l", "dac_w", "dac_l", "cvout_wire")}
-    parameters |= {"ron_flip": ron_09, "ron_reset": ron_09, "ron_input": ron_09, "cx_outside": cx_outside,
+    parameters |= {"ron_flip": ron["ron_09_ohm"], "ron_reset": ron["ron_09_ohm"], "ron_input": ron["ron_09_ohm"],
+                   "cx_outside": schematic["cx_wire"] + ron["open_b_ff"] * 1e-15,
                    "cb_outside": schematic["cb_wire"] + 2 * ron["open_b_ff"] * 1e-15}
-    ota = decks.run_deck("ota", folder, header, netlist, OTA, parameters)
-    ratio = ota["resistor_density"] / math.sqrt(4 * BOLTZMANN * (temperature + 273.15) * ota["resistor_ohm"])
-    if not 0.9 < ratio < 1.1:
-        raise BlockError(f"a res_high_po makes {ratio:.3g} of its thermal noise in .noise, so Rz's noise is not counted")
-    ota["resistor_noise_ratio"] = ratio
-    frequency, density = decks.noise_density(Path(folder) / "ota_noise.txt")
+    decks.run_deck("ota", folder, header, netlist, OTA, parameters)
 
     say("OTA output current against its input")
-    decks.run_deck("transfer", folder, header, netlist, TRANSFER, {})
-    transfers = tuple(decks.transfer_curve(Path(folder) / f"ota_transfer_{level:g}.txt") for level in LEVELS)
-    return ron, timing, injected, bias, ota, frequency, density, transfers
+    decks.run_deck("transfer", folder, header, netlist, TRANSFER)
 
 
-def build(temperature, schematic, coupling, ron, timing, injected, ota, frequency, density, transfers):
+def read_blocks(folder, temperature, cases=CASES):
+    """The block figures from the decks' logs and files in a run folder."""
+    folder = Path(folder)
+    figures = {"ron": decks.read_log(folder / "ron.log", RON), "bias": decks.read_log(folder / "bias.log", BIAS),
+               "ota": decks.read_log(folder / "ota.log", OTA)}
+    switches = {case: decks.read_log(folder / f"{switch_label(*case)}.log", SWITCH) for case in cases}
+    figures["timing"] = switches[cases[0]]
+    figures["injected"] = {case: equations.injected_charge(switch["window_fc"] * 1e-15, figures["ron"]["open_b_ff"] * 1e-15,
+                                                           switch["x_move_mv"] * 1e-3)
+                           for case, switch in switches.items()}
+    decks.read_log(folder / "transfer.log", TRANSFER)
+
+    # check that .noise ran without KLU and that the poly resistors are noisy in it
+    ota = figures["ota"]
+    if "KLU" in (folder / "ota.log").read_text(errors="replace"):
+        raise BlockError("ota.log: the noise analysis ran on KLU, which breaks .noise")
+    ota["resistor_noise_ratio"] = ota["resistor_density"] / math.sqrt(
+        4 * BOLTZMANN * (temperature + 273.15) * ota["resistor_ohm"])
+    if not 0.9 < ota["resistor_noise_ratio"] < 1.1:
+        raise BlockError(f"a res_high_po makes {ota['resistor_noise_ratio']:.3g} of its thermal noise in .noise, "
+                         "so Rz's noise is lost")
+
+    figures["noise"] = decks.noise_density(folder / "ota_noise.txt")
+    figures["transfers"] = tuple(decks.transfer_curve(folder / f"ota_transfer_{level:g}.txt") for level in LEVELS)
+    return figures
+
+
+def build(temperature, schematic, coupling, figures):
     """The model's parameters from the block figures."""
+    ron, timing, injected, ota = figures["ron"], figures["timing"], figures["injected"], figures["ota"]
+    frequency, density = figures["noise"]
+    transfers = figures["transfers"]
     cs = ota["cs_pf"] * 1e-12
     cx = (ota["inn_ff"] + ron["open_b_ff"]) * 1e-15 - coupling["cxv"] + schematic["cx_wire"]
     levels = ("05", "09", "13")
@@ -119,8 +139,9 @@ def build(temperature, schematic, coupling, ron, timing, injected, ota, frequenc
         noise_frequency=frequency, noise_density=density)
 
 
-def report(ron, timing, injected, bias, ota, coupling, blocks):
+def report(figures, coupling, blocks):
     """Print the block figures, each naming its deck, and the model's own figures."""
+    ron, timing, injected, bias, ota = (figures[key] for key in ("ron", "timing", "injected", "bias", "ota"))
     print(f"transistors, bootsw deck: on-resistance {ron['ron_05_ohm']:.0f}, {ron['ron_09_ohm']:.0f}, "
           f"{ron['ron_13_ohm']:.0f} Ohm at 0.5, 0.9, 1.3 V, open capacitance {ron['open_b_ff']:.2f} fF")
     print(f"transistors, bootsw deck: S_rst leaves {injected[CASES[0]] * 1e15:.3f} fC on X for 1.3 V after 0.5 V, "
@@ -179,10 +200,10 @@ def main():
 
         schematic = schematic_figures()
         coupling = netlist_figures(netlist)
-        ron, timing, injected, bias, ota, frequency, density, transfers = block_figures(
-            folder, header, netlist, schematic, temperature)
-        blocks = build(temperature, schematic, coupling, ron, timing, injected, ota, frequency, density, transfers)
-        report(ron, timing, injected, bias, ota, coupling, blocks)
+        run_blocks(folder, header, netlist, schematic)
+        figures = read_blocks(folder, temperature)
+        blocks = build(temperature, schematic, coupling, figures)
+        report(figures, coupling, blocks)
 
         # model figures
         say("model settling")

@@ -68,6 +68,15 @@ def run_deck(name, folder, header, netlist, expected, parameters=None, label=Non
     return finish_deck(process, log, expected)
 
 
+def read_log(path, expected):
+    """The figures of a deck's log left in a run folder."""
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise BlockError(f"cannot read log {path}: {error.strerror}")
+    return figures(text, expected, Path(path).name)
+
+
 def figures(text, expected, source):
     """The 'name = number' lines of a log, checked for errors and for every expected name."""
     failures = [line.strip() for line in text.splitlines() if FAILURE.search(line)]

@@ -54,19 +54,18 @@ class Blocks:
         return float(np.interp(level, LEVELS, values))
 
     def injection(self, previous, level):
-        """Charge into X as S_rst opens, from the decks' cases of previous and present sample."""
-        if not self.injected:
-            raise ValueError("no case of the reset switch deck was run")
+        """Charge into X as S_rst opens, from the reset switch deck's cases.
+
+        Between cases the charge is interpolated on the present sample alone. The previous
+        sample moves it only through S_rst's boost, by about 2 % between the range's ends.
+        """
         if (previous, level) in self.injected:
             return self.injected[previous, level]
-        # interpolate across the cases in each coordinate
-        previous_levels = sorted({case[0] for case in self.injected})
-        levels = sorted({case[1] for case in self.injected})
-        if len(previous_levels) * len(levels) != len(self.injected):
-            raise ValueError(f"the reset switch cases do not span ({previous}, {level})")
-        grid = [[self.injected[p, x] for x in levels] for p in previous_levels]
-        across = [np.interp(level, levels, row) for row in grid]
-        return float(np.interp(previous, previous_levels, across))
+        by_level = {case[1]: charge for case, charge in self.injected.items()}
+        if len(by_level) < 2 or len(by_level) != len(self.injected):
+            raise ValueError(f"the reset switch cases {sorted(self.injected)} give no charge at {level} V")
+        levels = sorted(by_level)
+        return float(np.interp(level, levels, [by_level[x] for x in levels]))
 
 
 def slew_rate(blocks, level):

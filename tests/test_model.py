@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import bench, blocks, equations, held
+from model import bench, blocks, equations, held, records
 from model.equations import VCM
 
 CASES = Path(__file__).resolve().parent / "cases" / "model"
@@ -183,15 +183,19 @@ def test_injection_from_the_cases():
     blocks_ = known_blocks()
     assert blocks_.injection(0.5, 1.3) == -8e-15
     assert blocks_.injection(1.3, 0.5) == -7e-15
-    with pytest.raises(ValueError):
-        blocks_.injection(0.9, 0.9)
 
 
-def test_injection_interpolates_a_grid():
-    blocks_ = replace(known_blocks(), injected={(0.5, 0.5): -6e-15, (0.5, 1.3): -8e-15,
-                                                (1.3, 0.5): -7e-15, (1.3, 1.3): -9e-15})
+def test_injection_between_the_cases_follows_the_level():
+    blocks_ = known_blocks()
     assert blocks_.injection(0.9, 0.9) == pytest.approx(-7.5e-15)
-    assert blocks_.injection(0.5, 0.9) == pytest.approx(-7e-15)
+    assert blocks_.injection(0.9, 1.1) == pytest.approx(-7.75e-15)
+
+
+def test_injection_needs_two_levels():
+    with pytest.raises(ValueError):
+        replace(known_blocks(), injected={(0.5, 1.3): -8e-15}).injection(0.9, 0.9)
+    with pytest.raises(ValueError):
+        replace(known_blocks(), injected={(0.5, 1.3): -8e-15, (0.9, 1.3): -7e-15}).injection(0.9, 0.9)
 
 
 # held output
@@ -322,6 +326,36 @@ def test_instance_size_inside_a_cell_and_at_the_top():
     assert blocks.instance_size(path, "xdac") == (12.0, 31.5)
     with pytest.raises(blocks.BlockError):
         blocks.instance_size(path, "xnone", "fliparound")
+
+
+# records
+
+def test_spectrum_of_a_known_distortion():
+    times = np.arange(records.SAMPLES) / records.SAMPLE_RATE
+    phase = 2 * math.pi * records.TONE * times
+    values = 0.4 * np.sin(phase) + 0.4e-3 * np.sin(2 * phase) + 0.04e-3 * np.sin(3 * phase)
+    found = records.spectrum_figures(values)
+    assert found["hd2_db"] == pytest.approx(-60.0, abs=0.01)
+    assert found["hd3_db"] == pytest.approx(-80.0, abs=0.01)
+    assert found["sinad_db"] == pytest.approx(-10 * math.log10(1e-6 + 1e-8), abs=0.01)
+
+
+def test_spectrum_counts_added_noise():
+    times = np.arange(records.SAMPLES) / records.SAMPLE_RATE
+    values = 0.4 * np.sin(2 * math.pi * records.TONE * times)
+    # a 0.4 V sine has 80 mV^2 of power, so 0.4 mV rms of noise sits 57 dB below it
+    assert records.spectrum_figures(values, 0.4e-3)["sinad_db"] == pytest.approx(10 * math.log10(0.08 / 0.16e-6), abs=0.01)
+
+
+def test_harmonic_bins_fold():
+    assert records.harmonic_bin(14, 128) == 14
+    assert records.harmonic_bin(70, 128) == 58
+    assert records.harmonic_bin(140, 128) == 12
+
+
+def test_read_log_of_a_missing_run_fails():
+    with pytest.raises(blocks.BlockError):
+        blocks.read_log(CASES / "none.log", ["gain_05_db"])
 
 
 # bench
