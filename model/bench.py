@@ -35,7 +35,7 @@ def environment():
     names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_CORNER"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
-        raise BlockError(f"{', '.join(missing)} not set; run the bench through signoff")
+        raise BlockError(f"{', '.join(missing)} not set, so run the bench through signoff")
     return {name: os.environ[name] for name in names}
 
 
@@ -64,7 +64,7 @@ def switch_label(previous, level):
 
 
 def run_blocks(folder, header, netlist, schematic, cases=CASES):
-    """Run the bootsw, bias and OTA decks in order, each feeding the next; their logs stay in the folder."""
+    """Run the bootsw, bias and OTA decks in order, each feeding the next, and leave their logs in the folder."""
     say("bootsw resistance and open capacitance")
     ron = decks.run_deck("ron", folder, header, netlist, RON)
 
@@ -169,7 +169,7 @@ def report(figures, coupling, blocks):
 
 
 def compare(blocks, transistors):
-    """Print model and transistors for each counted sample; return the largest difference at each hold time."""
+    """Print model and transistors for each counted sample, and return the largest difference at each hold time."""
     worst = {}
     for hold in HOLD_TIMES:
         model, measured = {}, {}

@@ -24,7 +24,7 @@ def loop_poles(crossover_hz, margin_deg):
 def release(t, error, slope, poles):
     """Error of a second-order loop let go at this error and slope, t seconds later."""
     first, second = poles
-    # Equal poles (a margin of exactly 76.3 degrees) have no two-exponential form; part them.
+    # Equal poles, at a margin of exactly 76.3 degrees, have no two-exponential form, so part them.
     if abs(first - second) < 1e-6 * abs(first):
         first, second = first * (1 + 1e-6), second * (1 - 1e-6)
     weight = (slope - second * error) / (first - second)

@@ -52,7 +52,7 @@ def sine_record(blocks):
 
 
 def spectrum_figures(values, noise_rms=0.0):
-    """SINAD, HD2 and HD3 of coherently sampled values, in dB; noise_rms adds white noise power."""
+    """SINAD, HD2 and HD3 of coherently sampled values in dB, with noise_rms added as white noise."""
     cycles = round(TONE / SAMPLE_RATE * len(values))
     power = np.abs(np.fft.rfft(values - np.mean(values))) ** 2 / len(values) ** 2 * 2
     signal = power[cycles]
@@ -80,8 +80,8 @@ def corner_run(corner):
     if done.returncode != 0 or not log.is_file():
         raise BlockError(f"signoff sim of the model bench at {corner} failed: {done.stdout.strip()[-300:]}")
     text = log.read_text()
-    printed = dict(re.findall(r"(?m)^(agreement_mv|agreement_150_mv|settle_ns|noise_uv) = (\S+)", text))
-    if len(printed) != 4:
+    printed = dict(re.findall(r"(?m)^(agreement_mv|agreement_150_mv|settle_ns|noise_uv|transistors_\w+_mv) = (\S+)", text))
+    if len(printed) != 4 + 2 * len(bench.HOLD_TIMES):
         raise BlockError(f"{log} holds no complete set of bench figures")
     temperature = float(re.search(r"(?m)^\.temp (\S+)", (folder / "header.spice").read_text())[1])
     figures = bench.read_blocks(folder, temperature)
@@ -121,16 +121,19 @@ def write_plots(results, folder):
     figure.savefig(paths[-1])
     plt.close(figure)
 
-    # held error against hold time
+    # held error against hold time, with the transistors' points from the same bench run
     figure, axes = plt.subplots(figsize=(6, 3.4), dpi=90)
-    for corner, result in results.items():
-        for case, style in zip(bench.CASES, ("-", "--")):
+    for (corner, result), color in zip(results.items(), ("C0", "C1", "C2", "C3", "C4", "C5")):
+        for case, style, sample in zip(bench.CASES, ("-", "--"), ("rise", "fall")):
             error = result["hold"][case]
-            axes.plot(1e9 * HOLD_TIMES, 1e3 * (error - error[-1]), style, label=f"{corner}, {case[1]} V after {case[0]} V")
+            axes.plot(1e9 * HOLD_TIMES, 1e3 * (error - error[-1]), style, color=color,
+                      label=f"{corner}, {case[1]} V after {case[0]} V")
+            measured = [result["printed"][f"transistors_{sample}_{hold}_mv"] for hold in bench.HOLD_TIMES]
+            axes.plot(bench.HOLD_TIMES, np.array(measured) - measured[-1], "o", color=color, markersize=4)
     axes.axhline(0.3, color="grey", linewidth=0.8)
     axes.axhline(-0.3, color="grey", linewidth=0.8)
     axes.set(xlabel="time from the falling clock (ns)", ylabel="against the end of hold (mV)", ylim=(-3, 3),
-             title="Hold settling, model")
+             title="Hold settling, model (lines) and transistors (dots)")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=6, ncol=2)
     figure.tight_layout()
@@ -163,7 +166,8 @@ def document(results, failures, revision, started):
         f"run on {started:%Y-%m-%d}. Each corner's block figures come from the model bench "
         "(`signoff sim signoff/crehold.toml model --corner CORNER`), which simulates the extracted OTA and "
         "bias and the schematics of the other blocks. Every figure below is the model's unless it says "
-        "transistors.",
+        "transistors. The settling plot puts the transistors' held error at 100, 150 and 229 ns from the "
+        "same bench run beside the model's.",
         "",
         "The model predicts the held output from the block decks alone. The held error is the held output "
         "229 ns after the falling clock minus the input. The sine is full scale (0.5 to 1.3 V) at 437.5 kHz, "
