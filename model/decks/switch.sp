@@ -9,12 +9,13 @@ vsupply vdd 0 {vdd}
 vground vss 0 0
 vreference vbench 0 {vdd}
 iref vbench ibias 10u
+vcommon vcm 0 0.9
 
 * phases from the phase generator, clocked through 50 Ohm, track from 230 ns to 500 ns
 vclock clock 0 pulse(0 {vdd} 230n 0.2n 0.2n 269.8n 500n)
 rclock clock clk 50
 vhold hold_req 0 0
-xphases clk hold_req p1e p1eb p1 p1b p2 p2b vdd vss phasegen
+xphases clk hold_req p1e p1eb p1 p1b p2 p2b ibias vcm vdd vss phasegen
 cwphase1 p1 vss 20f
 cwphase1b p1b vss 20f
 cwphase1e p1e vss 20f
