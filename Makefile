@@ -6,12 +6,13 @@ CONFIG := signoff/crehold.toml
 SIM := build/signoff/crehold.sim.function/spec/function/tt
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := ota bias
+SEQUENCER := build/seq/crehold_seq.vvp
 
 # keep pip and matplotlib out of HOME, which may be empty
 export PIP_NO_CACHE_DIR := 1
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all sim test layout layout-plots signoff pytest sizing sizing-report mismatch crossings clean
+.PHONY: all sim test layout layout-plots signoff pytest sizing sizing-report mismatch crossings sequencer clean
 
 all: test
 
@@ -31,12 +32,27 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	cd build/layout && $(MAGIC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1 || (cat $*.log; exit 1)
 	test -s $@ || (cat build/layout/$*.log; exit 1)
 
+# compile the sequencer for ngspice's d_cosim
+# Without a time unit Icarus counts in seconds, and d_cosim never moves its outputs, so the
+# command file gives one. ngspice's libvvp runs only files of its own Icarus release, and
+# /usr/bin may hold an older iverilog than the one beside ngspice.
+$(SEQUENCER): rtl/crehold_seq.sv
+	@command -v iverilog >/dev/null || { echo "error: iverilog is missing, and the testmode, droop and cable benches run the sequencer in Icarus"; exit 1; }
+	@release="$$(iverilog -V 2>&1 | sed -n 's/^Icarus Verilog version \([0-9.]* ([a-z]*)\).*/\1/p' | head -1)"; \
+	library="$$(dirname "$$(command -v ngspice)")/../lib/ngspice/libvvp.so"; \
+	[ -n "$$release" ] && grep -aqF "$$release" "$$library" || { echo "error: $$(command -v iverilog) is Icarus '$$release', which $$library cannot run"; exit 1; }
+	mkdir -p build/seq
+	echo "+timescale+1ps/1ps" > build/seq/timescale.cmd
+	iverilog -g2012 -Wall -c build/seq/timescale.cmd -o $@ rtl/crehold_seq.sv
+
+sequencer: $(SEQUENCER)
+
 # picture each drawn cell
 layout-plots: layout
 	$(foreach cell,$(CELLS),$(PYTHON_EXE) doc/plots/layout.py build/layout/$(cell).gds doc/plots/$(cell)_layout.png &&) true
 
 # run the function bench at tt and plot it
-sim: $(PYTHON) layout
+sim: $(PYTHON) layout $(SEQUENCER)
 	mkdir -p $(MPLCONFIGDIR)
 	signoff sim $(CONFIG) function --corner tt
 	$(PYTHON) benches/plot_function.py $(SIM)/stress.raw doc/plots/function_tt.png
@@ -48,7 +64,7 @@ pytest: $(PYTHON)
 	mkdir -p $(MPLCONFIGDIR)
 	$(PYTHON) -m pytest -v
 
-signoff: $(PYTHON) layout
+signoff: $(PYTHON) layout $(SEQUENCER)
 	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 	@echo "open items (signoff/pending):"
