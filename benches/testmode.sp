@@ -2,59 +2,98 @@
 
 .option num_threads=1
 .include benches/fixture.inc
+.include benches/sequencer.inc
 
 * ramp vdd to end 10 ns into the first track
 vsupply vdd 0 pwl(0 0 510n {vdd})
 
 * clock, first track at 500 ns
 vclock clock 0 pulse(0 {vdd} 500n 0.2n 0.2n 269.8n 500n)
-vhold hold_req 0 0
-* enable the test pin through track and hold, with vout selected
-venable atest_en 0 {vdd}
-vselect atest_sel 0 0
 
-* tester cable, 100 pF with the fixture's 10 pF
+* tester pins: reset, then test mode for four stretched holds, vout on the pin
+* The tester moves test_en inside holds, away from both clock edges. With count = 4 each
+* hold lasts 2230 ns and the cable is on vout for the last 2000 ns of it, enough for the
+* OTA to recharge the cable through the mux at every corner.
+vreset rst_n 0 pwl(0 0 1100n 0 1100.2n {vdd})
+vtest test_en 0 pwl(0 0 2400n 0 2400.2n {vdd} 12000n {vdd} 12000.2n 0)
+vbias bias_sel 0 0
+vcount3 count3 0 0
+vcount2 count2 0 {vdd}
+vcount1 count1 0 0
+vcount0 count0 0 0
+
+* tester cable, 100 pF with the fixture's 10 pF, parked at 0 V
 ccable atest vss 90p
+.ic v(atest)=0
 
 * input, changed 30 ns into each hold
 * Three samples are discarded: the first track starts before vdd is final, and two full
-* periods at final vdd follow to charge the bootstrap capacitors.
+* periods at final vdd follow to charge the bootstrap capacitors. The sample at 2270 ns is
+* the last before test mode, those at 2770, 5270, 7770 and 10270 ns are held through
+* stretched holds, and the one at 12770 ns is the first after test mode. The stretched
+* samples reach both ends of the range and 0.9 V, where the mux conducts least.
 vinput source 0 pwl(0 0.9
-+ 1800n 0.9 1805n 0.5
-+ 2300n 0.5 2305n 1.3
-+ 2800n 1.3 2805n 0.9
-+ 3300n 0.9 3305n 0.7
-+ 3800n 0.7 3805n 1.1
-+ 4300n 1.1 4305n 0.6
-+ 4800n 0.6 4805n 1.2
-+ 5300n 1.2 5305n 1.0)
++ 1800n 0.9 1805n 1.2
++ 2300n 1.2 2305n 0.5
++ 2800n 0.5 2805n 1.3
++ 5300n 1.3 5305n 0.9
++ 7800n 0.9 7805n 0.6
++ 10300n 0.6 10305n 1.0)
+
+.save v(vdd) v(vout) v(atest) v(hold_req) v(atest_en)
 
 .control
-tran 0.05n 6000n 0 0.1n
+tran 0.05n 13010n 0 0.1n
 
-* held samples
-let inputs = vector(8)
-let inputs[0] = 0.5
-let inputs[1] = 1.3
-let inputs[2] = 0.9
-let inputs[3] = 0.7
-let inputs[4] = 1.1
-let inputs[5] = 0.6
-let inputs[6] = 1.2
-let inputs[7] = 1.0
-let errors = vector(8)
+* find each hold's end and the cable's time on vout
+* A sequencer that never stretched would leave these measures empty and void the run.
+let half = v(vdd)[length(v(vdd))-1]/2
+meas tran stretch_start when v(hold_req)=$&half rise=1
+meas tran stretch_last_end when v(hold_req)=$&half fall=4
+meas tran cable_on when v(atest_en)=$&half rise=1
+meas tran cable_off when v(atest_en)=$&half fall=1
+meas tran cable_last_off when v(atest_en)=$&half fall=4
+let cable_from_ns = (cable_on - 2770n)*1e9
+let cable_to_ns = (cable_off - 2770n)*1e9
+echo "first stretched hold: cable on vout from $&cable_from_ns ns to $&cable_to_ns ns after sampling"
+let last_stretch_ns = (stretch_last_end - stretch_start)*1e9
+let last_cable_ns = (cable_last_off - cable_on)*1e9
+echo "hold_req and cable span $&last_stretch_ns ns and $&last_cable_ns ns over the four stretched holds"
+
+* held samples, each at the end of its hold
+let inputs = vector(6)
+let inputs[0] = 1.2
+let inputs[1] = 0.5
+let inputs[2] = 1.3
+let inputs[3] = 0.9
+let inputs[4] = 0.6
+let inputs[5] = 1.0
+let ends = vector(6)
+let ends[0] = 2499n
+let ends[1] = 4999n
+let ends[2] = 7499n
+let ends[3] = 9999n
+let ends[4] = 12499n
+let ends[5] = 12999n
+let errors = vector(6)
 let index = 0
-while index < 8
-  let held_time = 2499n + 500n*index
+while index < 6
+  let held_time = ends[index]
   meas tran held find v(vout) at=$&held_time
+  meas tran pin find v(atest) at=$&held_time
   let this_input = inputs[index]
   let this_error = 1000*(held - this_input)
+  let this_pin = 1000*(pin - held)
   let errors[index] = this_error
-  echo "sample $&index: input $&this_input V, error $&this_error mV"
+  echo "sample $&index: input $&this_input V, error $&this_error mV, pin - vout $&this_pin mV"
   let index = index + 1
 end
 
 * figures
+let before_error_mv = errors[0]
+let after_error_mv = errors[5]
+echo "last sample before test mode: $&before_error_mv mV"
+echo "first sample after test mode: $&after_error_mv mV"
 let error_mv = vecmax(abs(errors))
 echo "error_mv = $&error_mv"
 .endc
