@@ -26,7 +26,7 @@ xm1n1 go1 ask1_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 p
 xm1n2 go1 on0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * drive the in0 gates
-* 1 and 2 um swing the 100 um gates in a few ns
+* 1 and 2 um swing the 160 um gates in a few ns
 xmd0bp on0_b go0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmd0bn on0_b go0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmd0p on0 on0_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -40,9 +40,15 @@ xmd1p on1 on1_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd
 xmd1n on1 on1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * in0 path
-* 100 um each keeps the on-resistance near 0.9 V in bounds at ss_cold, where both devices are in weak inversion
-xmg0n in0 on0 y vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
-xmg0p in0 on0_b y vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
+* A 2 kOhm res_high_po holds the current into a tester cable parked at 0 V near what the OTA
+* can supply, so at ff_hot vout dips to 0.59 V, not 0.07 V, and X stays above vss. It sits on
+* the in0 side, where it sends the gate's channel charge toward the pin as the mux opens.
+xrs0 in0 pass0 vss sky130_fd_pr__res_high_po w=0.69 l=4.2
+
+* 160 um each keeps the path near 0.9 V at 10.5 kOhm at ss_cold, where both devices are in
+* weak inversion, with the resistor included
+xmg0n pass0 on0 y vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 ad=46.4 as=46.4 pd=320.58 ps=320.58
+xmg0p pass0 on0_b y vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
 * in1 path
 * vbn sits at 0.6 to 0.8 V, where the nfet alone conducts well
@@ -61,6 +67,7 @@ cwgo1 go1 vss 2f
 cwgo1n go1_n vss 1f
 cwon0b on0_b vss 10f
 cwon0 on0 vss 10f
+cwpass0 pass0 vss 5f
 cwon1b on1_b vss 5f
 cwon1 on1 vss 5f
 .ends tmux
