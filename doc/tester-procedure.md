@@ -1,0 +1,59 @@
+# Reading droop and pedestal on the test pin
+
+In test mode the sequencer `crehold_seq` stretches holds by `count` clock periods and puts
+the held output on `atest` only inside each stretch. You read two figures there: the
+pedestal, the held value minus the input, and the droop, the change of the held value over
+the stretch. Both are differences of pin readings, so the static drop of the test mux into
+the tester's 10 MOhm appears in the pedestal only and cancels from the droop.
+
+## Tester connection
+
+| Item | Value |
+|---|---|
+| Cable and tester input | at most 100 pF in parallel with at least 10 MOhm |
+| Static drop from `vout` to the pin into 10 MOhm | at most 0.9 mV (0.9 V at ss_cold), 0.2 to 0.4 mV elsewhere |
+| Pin time constant with 100 pF | about 1.3 us at ss_cold, about 0.4 us at the other corners |
+| Pin within 1 mV of its final level, cable parked at 0 V | 4.8 us at ss_cold, 2.2 to 2.8 us elsewhere |
+| Pin within 0.1 mV, cable parked at 0 V | 7.2 us at ss_cold, 2.9 to 3.6 us elsewhere |
+
+A cable parked far from `vout` does not disturb the held sample. The mux limits the current
+into the cable to what the OTA can supply, and with a 100 pF cable at 0 V meeting a 1.3 V hold
+the held value moves by at most 0.006 mV (cable bench, rows `cable_held_change` and
+`cable_pin_error`, 2026-12-25). The cable needs most of one 7.5 us stretch to reach the held
+level, so the first stretch after the cable joins is only a precharge.
+
+## Procedure
+
+1. Hold `test_en` low and set `bias_sel` low and `count` to 15. Apply the input level that
+   you want to test (0.5, 0.9 or 1.3 V) to `vin` and keep it steady.
+2. Raise `test_en`. At the next falling clock edge the sequencer raises `hold_req`, and every
+   hold from then on lasts 230 ns plus 15 periods (7.73 us), with one normal 270 ns track
+   between stretches. `atest_en` rises 230 ns into each stretch, at the rising edge that would
+   have started a track, and falls at the rising edge that ends the stretch.
+3. Discard the first stretch. It charges the cable to the held level.
+4. In the second stretch, read the pin 1 us after `atest_en` rises (`V1`) and again just
+   before the stretch ends (`V2`), 6.5 us later. Between stretches the mux is open, so the
+   cable starts the second stretch within the droop of the held level and settles within a
+   few time constants.
+5. The pedestal is `V1` minus the input. The droop over 7.5 us is `(V2 - V1)` times 7.5/6.5.
+   Average over several stretches at the same level to lower the noise.
+6. To read the bias line, raise `bias_sel`. At the next rising edge `atest_sel` selects `vbn`
+   and `atest_en` follows `test_en`. Read `vbn` in the same way.
+7. Lower `test_en` to leave test mode. The next normal sample is not disturbed, because
+   `atest_en` falls at a rising edge, inside the reset.
+
+If your tester cannot discard a stretch, park the cable near mid-scale (0.9 V) before
+`test_en` rises. The first stretch then settles like a later one.
+
+## Figures to expect
+
+| Figure | Expected | Source |
+|---|---|---|
+| Pedestal (held output minus input), mean plus and minus 3 sigma over mismatch | 3.0 to 5.4 mV | offset bench, 30 mismatch samples at ss_cold, ss_hot and ff_hot (doc/mismatch.md) |
+| Pedestal spread, 3 sigma | about 0.4 mV | offset bench at tt |
+| Droop over 7.5 us at 125 C | 0.37 mV (ss_hot) to 0.47 mV (ff_hot), at most 2 mV | droop bench through the sequencer |
+| Current into X at 125 C | 100 to 125 pA | droop bench |
+| `vbn` | about 0.56 V (ff_hot) to 0.69 V (ss_cold) | function bench |
+
+A droop well above these figures points to leakage into X, and a pedestal outside its range to
+the reset switch or its phase edge.
