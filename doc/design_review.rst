@@ -75,8 +75,12 @@ that come from a run name it or the row that prints them.
      - Breaks the tester's reading of pedestal and droop
      - ``atest_en`` and ``atest_sel`` change on the rising edge, the mux breaks before it
        makes, and reset acts on ``hold_req`` only at a falling edge.
-     - Not built yet. The sequencer and its bench are pending (``sequencer`` in
-       ``signoff/pending``).
+     - ``seq_bench``: the sequencer's self-checking bench asserts that ``hold_req`` never
+       moves with clk high, through reset pulses in a stretched hold, and that ``atest_en``
+       and ``atest_sel`` never move with clk low. The testmode deck enters and leaves test
+       mode and prints the sample on each side (2.7 to 4.9 mV before, 2.9 to 5.2 mV after,
+       ``signoff sim`` at the four corners). The planted fault
+       ``seq_test_pin_on_falling_edge`` is caught by ``seq_bench``.
    * - R8
      - A bootstrap device at X would leak 0.2 to 0.6 nA at ff and 125 C.
      - Risks droop
@@ -99,7 +103,9 @@ that come from a run name it or the row that prints them.
      - Gives the tester a false pedestal
      - With vout selected, the sequencer registers ``hold_req`` into ``atest_en`` on the
        rising clock edge, so the load is connected only inside a stretched hold.
-     - ``testmode_error`` (testmode deck, pending until the sequencer drives it)
+     - ``testmode_error``: the testmode deck runs the sequencer's RTL through d_cosim
+       with 100 pF on the pin and reads 4.0 to 5.9 mV over the four corners (``signoff sim``
+       on the extracted core).
    * - C1
      - Magic's cap_mim_m3_1 generator draws at most 30 by 30 um, while Cc was one
        89.5 um plate and the bias filter one 31.5 um plate. Neither could be drawn as
@@ -126,9 +132,9 @@ that come from a run name it or the row that prints them.
        100 um from ``out`` and Cc, with the substrate rings of the pair and the tail
        between them.
      - ``ota_cxv`` in ``signoff/core.toml`` (read from the simulated netlist), and
-       ``gain_error`` on the extracted core. The model's ``Cxv/Cs`` term and its
-       ``model_agreement`` row wait for the model (``model_agreement`` in
-       ``signoff/pending``).
+       ``gain_error`` on the extracted core. The model bench reads Cxv and the X node's
+       wiring from the simulated netlist and adds ``Cxv/Cs`` to its gain term, judged by
+       ``model_agreement`` at every corner.
    * - C4
      - In the review's own decks, at ff_hot the tmux's in0 gate closes at under 0.3 kOhm
        onto a 100 pF tester cable parked at 0 V while ``vout`` holds 1.3 V. ``vout``
@@ -140,8 +146,11 @@ that come from a run name it or the row that prints them.
      - The current into the cable is limited to what the OTA can supply, or the tester
        procedure parks the cable near mid-scale first. The datasheet states the cable
        limit and its time constant.
-     - Not built yet. The test-mode bench with the sequencer and a 100 pF cable starting at
-       0 V at ss_cold and ff_hot is pending (``review-c4`` in ``signoff/pending``).
+     - The cable bench runs the sequencer with a 100 pF cable parked at 0 V at ss_cold and
+       ff_hot, at 0.9 and 1.3 V. With the first mux the held value moved 0.41 mV at ff_hot.
+       A 2 kOhm res_high_po in the in0 path and a 160 um gate keep X at 0.23 V or above,
+       and ``cable_held_change`` reads at most 0.006 mV, ``cable_pin_error`` at most
+       0.96 mV against 1.7 mV. The tester procedure discards the first stretch.
    * - C5
      - Every track starts with a reset to ``vcm``, so the locked agreement figure at the end
        of the hold sees only 0.002 to 0.073 mV of settling residue in the review's own
@@ -152,4 +161,7 @@ that come from a run name it or the row that prints them.
      - The locked figure stays. An own row compares the model with the transistors at
        150 ns into the hold at ss_hot, where about 1 mV of residue is left, against 0.3 mV,
        and prints the 100 ns figure.
-     - Not built yet. The row waits for the model (``review-c5`` in ``signoff/pending``).
+     - ``model_agreement_150`` at ss_hot (0.159 mV), with ``agreement_100_mv`` printed.
+       A slew-then-two-pole settling model missed it by 1.31 mV, because the Rz zero on the
+       PMOS mirror pole leaves a slow tail, so the model's settling uses the OTA's measured
+       current curve, both mirror paths and Rz.

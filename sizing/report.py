@@ -8,7 +8,7 @@ import sys
 
 from sizing import characterise, ekv, kit, netlist
 
-BENCHES = {"ota": "ota_op.sp", "bias": "bias_op.sp"}
+BENCHES = {"ota": "ota_op.sp", "bias": "bias_op.sp", "phasegen": "phasegen_op.sp"}
 VALUE = re.compile(r"^\s*(@m\.\S+\[id\])\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
@@ -68,7 +68,9 @@ def main(argv=None):
             if not devices:
                 continue
             if args.no_bench or block not in BENCHES:
-                print(f"{block}: {len(devices)} devices, no operating-point bench, sizes only")
+                # switches and logic have no DC operating point to size from
+                print(f"{block}: {len(devices)} devices, switches or logic with no operating-point bench, sizes only;"
+                      " the switch, phases and mux benches judge them")
                 for path_name, device in devices:
                     print(f"  {path_name} {device['device']} W={device['width']:g} L={device['length']:g}")
                 continue
