@@ -41,16 +41,20 @@ transistors.
 
 ## Test mode
 
-A tester stretches the hold through `hold_req` to read droop and pedestal on `atest`. The
-test-mode sequencer that drives `hold_req`, `atest_en` and `atest_sel` is not built yet, and
-the benches drive these pins as it will. It must keep these rules.
+A tester stretches the hold through the test-mode sequencer `crehold_seq`
+(`rtl/crehold_seq.sv`), which drives `hold_req`, `atest_en` and `atest_sel`. With `test_en`
+high and `count` above 0 it raises `hold_req` at the falling edge that starts a hold and drops
+it `count` periods later, so every other hold lasts 230 ns plus `count` periods (7.73 us at
+15). `hold_req` moves only on falling edges, with a reset taken there too. `atest_en` and
+`atest_sel` move only on rising edges, inside the reset. With `vout` selected, `atest_en` is
+`hold_req` seen at the rising edge, so the tester's cable meets `vout` only inside a stretched
+hold. The testmode, droop and cable benches run the RTL in ngspice through `d_cosim` (Icarus),
+compiled by `make sequencer` before sign-off. The tester's steps are in
+`doc/tester-procedure.md`.
 
-- `hold_req` changes only on a falling clock edge, and reset acts on it only there.
-- `atest_en` and `atest_sel` change only on a rising clock edge, inside the reset.
-- With `vout` selected, `atest_en` is `hold_req` registered on the rising edge, so the tester's
-  load is connected only inside a stretched hold. A 100 pF tester left on the pin through
-  track shifts the sample by up to 190 mV (testmode bench on the extracted core, CI run of
-  2026-12-25).
+The sequencer has a self-checking Icarus bench around a reference model (`tb/`), a reset test
+that fails on any unknown output, and a script that takes it through the kit's stock OpenROAD
+flow on sky130hd at the slow and fast corners with a 5 % derate (`flow/run.sh`).
 
 ## Drawn core
 
@@ -147,8 +151,9 @@ sizing table is `doc/sizing-table.md`.
 
 ## Using it
 
-You need ngspice 45, Magic, Netgen and KLayout, the SKY130 kit under `$PDK_ROOT`, Python 3
-with the venv module, and the `signoff` command, which is the project's sign-off tool and
+You need ngspice 45, Magic, Netgen and KLayout, the SKY130 kit under `$PDK_ROOT`, Icarus
+Verilog 13 (the release of ngspice's `libvvp`), Yosys, OpenROAD with its flow scripts in
+`$FLOW_HOME`, Python 3 with the venv module, and the `signoff` command, which is the project's sign-off tool and
 judges every figure against the specification's limits. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the open list in
 `signoff/pending`.
@@ -162,7 +167,11 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the
 | `make mismatch` | runs the offset, held and psrr benches under mismatch at the slow and fast corners and rewrites `doc/mismatch.md` |
 | `make crossings` | runs each block bench at the crossings of the supply, temperature and passive ranges and rewrites `doc/crossings.md` |
 | `make sizing` | characterises the kit devices at every corner and rebuilds `doc/sizing-table.md` |
-| `make sizing-report` | prints each device's inversion level, gm/ID, VDSsat and fT |
+| `make sizing-report` | prints the inversion level, gm/ID, VDSsat and fT of each biased device of the OTA, the bias and the phase generator |
+| `make model-records` | runs the model at the four corners and rewrites `doc/model-records.md` and its plots |
+| `make sequencer` | compiles the sequencer's RTL for ngspice's d_cosim |
+| `make seq` | runs the sequencer's Icarus bench and reset test |
+| `make flow` | takes the sequencer through the stock OpenROAD flow and prints its violations and slack |
 
 Each command builds `.venv` from `requirements.txt` when it is missing, so a fresh clone
 needs no other step. On a clean clone with an empty HOME, `make sim` built the venv and the
@@ -179,9 +188,13 @@ longer.
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block: bias, ota, bootsw, fliparound, phasegen, tmux, crehold |
+| rtl/ | the test-mode sequencer in SystemVerilog |
+| tb/ | the sequencer's Icarus bench, reset test and their script |
+| flow/ | the sequencer's stock-flow script, constraints and figure reader |
+| model/ | the Python model, its block decks, its command bench and the long records |
 | layout/ | the Magic scripts that draw the OTA and the bias mirror |
 | benches/ | ngspice decks and their post scripts |
 | sizing/ | the inversion-level sizing code and its characterisation decks |
 | signoff/ | the sign-off configurations (crehold for the whole circuit, core for the drawn OTA and bias), the locked limits and the open list |
 | tests/ | unit tests, their cases and the planted faults |
-| doc/ | design review, design notes, sizing, mismatch and crossings tables, and plots |
+| doc/ | datasheet, tester procedure, design review, design notes, attempt records, sizing, mismatch, crossings and model tables, and plots |
