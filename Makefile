@@ -12,7 +12,7 @@ SEQUENCER := build/seq/crehold_seq.vvp
 export PIP_NO_CACHE_DIR := 1
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all sim test layout layout-plots signoff pytest sizing sizing-report mismatch crossings model-records sequencer seq flow clean
+.PHONY: all sim test layout layout-plots signoff pytest sizing sizing-report mismatch crossings model-records sequencer seq flow datasheet clean
 
 all: test
 
@@ -99,6 +99,16 @@ crossings: $(PYTHON) layout
 model-records: $(PYTHON) layout
 	mkdir -p $(MPLCONFIGDIR)
 	$(PYTHON) -m model.records --document doc/model-records.md --plots doc/plots
+
+# datasheet tables and the supply rejection plot from the last make test
+RUN ?= signoff runs of make test at commit $(shell git describe --always --dirty)
+datasheet: $(PYTHON)
+	mkdir -p $(MPLCONFIGDIR)
+	$(PYTHON) doc/characteristics.py --run "$(RUN)" \
+		signoff/crehold.toml=build/signoff/crehold/spec/values.csv \
+		signoff/core.toml=build/signoff/core/spec/values.csv
+	$(PYTHON) doc/plots/psrr.py build/signoff/crehold/spec/psrr/ff_hot/run.log doc/plots/psrr_ff_hot.png \
+		"Supply rejection, ff_hot, 437.5 kHz"
 
 clean:
 	rm -rf build

@@ -171,6 +171,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the
 | `make model-records` | runs the model at the four corners and rewrites `doc/model-records.md` and its plots |
 | `make sequencer` | compiles the sequencer's RTL for ngspice's d_cosim |
 | `make seq` | runs the sequencer's Icarus bench and reset test |
+| `make datasheet` | rewrites the datasheet's tables and the supply rejection plot from the last `make test` |
 | `make flow` | takes the sequencer through the stock OpenROAD flow and prints its violations and slack |
 
 Each command builds `.venv` from `requirements.txt` when it is missing, so a fresh clone
