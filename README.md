@@ -137,12 +137,13 @@ Two make targets outside CI close the corners on the same netlists. `make mismat
 offset bench with 30 fixed seeds at ss_cold, ss_hot and ff_hot, where mean plus and minus
 3 sigma stays within 2.98 to 5.41 mV, and the held and psrr benches with 10 seeds at their
 worst corner, where the worst seed reads 0.108 mV of held error, 0.160 % of gain error and
-41.0 dB of supply rejection. No row is missed (`doc/mismatch.md`). `make crossings` runs every
-block bench and the function bench where the supply, temperature and passive ranges cross
-outside the locked corners. The function row reads 4.3 to 4.9 mV there and the hold settling
-at most 191 ns. The two open stress rows miss there as well, and so does the reset delay
-`phases_t_reset`, with 68.7 ns (ss, low R and C, 1.62 V, -40 C) and 171.9 ns (ff, high R and
-C, 1.98 V, 125 C) against 80 to 150 ns. It stands in `signoff/pending` (`doc/crossings.md`).
+41.0 dB of supply rejection. No row is missed (`doc/mismatch.md`, at commit aff044f, before the
+reset delay became a current ramp and the test mux gained its series resistor, neither of
+which it was run on again). `make crossings` runs every block bench and the function bench
+where the supply, temperature and passive ranges cross outside the locked corners
+(`doc/crossings.md`). The function row reads 4.3 to 4.9 mV there, and the reset delay
+97 to 126 ns. Only the two open stress rows miss, and the phase generator's supply current,
+a row set at tt, reads 7.8 uA at ff, high R and C, 1.98 V, 125 C.
 
 The design review is `doc/design_review.rst`, the design notes are in `doc/notes/`, and the
 sizing table is `doc/sizing-table.md`.
