@@ -65,13 +65,19 @@ xmref6 ref6 ibias ref7 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.
 xmref7 ref7 ibias ref8 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmref8 ref8 ibias ref9 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmref9 ref9 ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 4/4 um mirror devices keep the ramp current within 2 % over mismatch, where 2/2 um gave 4.7 %
+xmpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* charge the reset delay in track
-xmpsource source pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpswitch delay trk_b source vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 7 um of MIM to vcm at 0.8 uA gives 96 to 127 ns over the corners and crossings
-xcd delay vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+* charge the reset delay in track, up to vcm
+xmpsource source pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpswitch charge trk_b source vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* stop the ramp once the reset is done
+* Charged on to the rail, the ramp put 1.99 V across the switch and the emptying nfet at the
+* sampling instant, and swung the comparator's tail under the vcm gate. It now stops a few tens
+* of millivolts above vcm.
+xmpstop delay reset_done charge vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 6.4 um of MIM gives 95 to 127 ns over the corners and crossings, 90 to 132 ns with mismatch
+xcd delay vss sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
 
 * empty the delay in hold
 * a long nfet empties it over tens of ns, so the detector's outputs fall gently after the sampling instant
@@ -80,13 +86,14 @@ xmempty delay trk_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 p
 * compare the delay with vcm
 * The bench's vcm sets the threshold, so neither vdd nor the transistor corner moves it.
 * The tail has its own diode, so the swing of ctail reaches no bias line.
-xmpcopy nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpcopy nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmndiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmtail ctail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmc1 c1 delay ctail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmc2 c2 vcm ctail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmcl1 c1 c1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmcl2 c2 c1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* a 4/1 um pair and 2/1 um loads keep the comparator's offset near 10 mV, 1 ns of ramp, at 3 sigma
+xmc1 c1 delay ctail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmc2 c2 vcm ctail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmcl1 c1 c1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcl2 c2 c1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * slow the falling delay_b
 * A 4 um nfet stretches the edge that ends the reset to a few nanoseconds, as the RC detector did.
@@ -128,6 +135,7 @@ cwtrk trk_b vss 4f
 cwtrkn trk_n vss 1f
 cwpbias pbias vss 2f
 cwsource source vss 1f
+cwcharge charge vss 1f
 cwnbias nbias vss 1f
 cwctail ctail vss 1f
 cwc1 c1 vss 1f
