@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed against the specification before any design work, by reading and
 hand calculation, and a second reading added two cases on test mode and on the extracted
-core (T1 and T2). A review of the first circuit added C1 to C5. Each finding below has the
+core (T1 and T2). A review of the first circuit added C1 to C5, and a review of the reset
+delay's redesign as a current ramp added D1 to D3. Each finding below has the
 failing case, its severity, the fix and the bench, row or test that covers it now. Figures
 that come from a run name it or the row that prints them.
 
@@ -165,3 +166,24 @@ that come from a run name it or the row that prints them.
        A slew-then-two-pole settling model missed it by 1.31 mV, because the Rz zero on the
        PMOS mirror pole leaves a slow tail, so the model's settling uses the OTA's measured
        current curve, both mirror paths and Rz.
+   * - D1
+     - The reset delay's ramp current and comparator offset vary over mismatch. In 30 seeded
+       runs of the phases deck at ff, low R and C, 1.62 V, -40 C the delay had a sigma of
+       4.95 ns, so mean minus 3 sigma was 79 ns against the 80 ns floor.
+     - Costs ``phases_t_reset`` margin
+     - The PMOS mirror is 4/4 um and the comparator's pair and loads 4/1 and 2/1 um. Twelve
+       seeds at each end of the window gave a sigma near 3 ns and 90 to 132 ns.
+     - ``phases_t_reset`` at every corner and ``make crossings``. No CI bench runs the phases
+       deck under mismatch (doc/notes/reset-delay-at-rc-crossings.md).
+   * - D2
+     - The ramp went on charging to the rail after it crossed ``vcm``, which put 1.99 V
+       across the charging switch and the emptying nfet at ff, 1.98 V.
+     - Adds to the open stress row
+     - A PMOS gated by ``reset_done`` stops the ramp a few tens of millivolts above ``vcm``.
+     - ``function_stress`` (the stress table of the function bench)
+   * - D3
+     - The 3.4 pF of the reference chain on the bias diode's node delays start-up. With the
+       bench current arriving with vdd, the first reset does not end until about 0.8 us.
+     - Cosmetic, safe (no sample is taken while the reset lasts)
+     - The datasheet states the start-up latency from the bias current.
+     - Datasheet, Start-up

@@ -97,11 +97,13 @@ corner (phases bench):
 
 ### Start-up
 
-The bootstrap capacitors charge only on clock phases, and the bias filter settles in about
-100 ns. After vdd reaches its final value, discard the first two samples. The third sample
-meets every row of the tables below. The function bench ramps vdd to end 10 ns into a track
-and judges only the samples from the fourth period on, so the start-up latency from power-up
-is three clock periods (1.5 us) after vdd is final.
+The bootstrap capacitors charge only on clock phases, and the reset delay's reference
+charges about 4 pF from the bias current, which takes about 0.8 us after `ibias` arrives. A
+track that starts before then stays in its reset, so no sample is taken early, and the output
+sits at `vcm`. With vdd and the bias current present, the first two samples after vdd is final
+are not valid. The function bench ramps vdd to end 10 ns into a track and judges the samples
+from the third full period after vdd is final, taken 1.76 us after it, so that is the start-up
+latency to count on at every corner.
 
 ## Electrical characteristics
 
