@@ -82,9 +82,9 @@ the simulated netlist as the own row `ota_cxv`.
 | ota | 35,003 | drawn, `ota.area_um2` of `signoff run signoff/core.toml` |
 | bias | 2,921 | drawn, `bias.area_um2` |
 | fliparound (Cs and three bootsw) | about 2,100 | estimate: 2 pF of MIM at 1,200 um2 and about 300 um2 a switch |
-| phasegen | about 1,800 | estimate: six 77 um res_high_po strips, an 11 um MIM and 79 small devices |
-| tmux | about 600 | estimate: two 100 um transmission gates and the break-before-make logic |
-| whole IP | about 49,000 | the sum with 15 % for the top-level wiring, which is not drawn |
+| phasegen | about 2,600 | estimate: about 120 small devices, ten 20/2 um units and 75 um2 of MIM |
+| tmux | about 900 | estimate: two 160 um transmission gates, a 2 kOhm res_high_po and the break-before-make logic |
+| whole IP | about 50,000 | the sum with 15 % for the top-level wiring, which is not drawn |
 
 ![OTA layout](doc/plots/ota_layout.png)
 
