@@ -70,12 +70,14 @@ xmpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=
 
 * charge the reset delay in track, up to vcm
 xmpsource source pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpswitch charge trk_b source vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmpswitch delay trk_b charge vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * stop the ramp once the reset is done
 * Charged on to the rail, the ramp put 1.99 V across the switch and the emptying nfet at the
 * sampling instant, and swung the comparator's tail under the vcm gate. It now stops a few tens
 * of millivolts above vcm.
-xmpstop delay reset_done charge vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The stop sits next to the source. Next to the ramp it held vdd on its far side while the ramp
+* emptied at the sampling instant, 2.10 V across it at ss, 1.98 V, -40 C.
+xmpstop charge reset_done source vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * 6.4 um of MIM gives 95 to 127 ns over the corners and crossings, 90 to 132 ns with mismatch
 xcd delay vss sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
 
@@ -118,6 +120,8 @@ xmin acq acq_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 * 1 um pfets on the sensed phase set the gaps near 0.4 ns at ff_hot and 0.8 to 1.3 ns at ss_cold
 xm1p1 g1_n acq_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm1p2 g1 p2 g1_n vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* hold the series node, as on trk_n
+xcg1n g1_n vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xm1n1 g1 acq_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm1n2 g1 p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdrv1 g1 p1 p1b vdd vss phasegen_driver
@@ -125,6 +129,8 @@ xdrv1 g1 p1 p1b vdd vss phasegen_driver
 * p2 after p1 has fallen
 xm2p1 g2_n acq vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2p2 g2 p1 g2_n vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* p1 kicked g2_n 0.1 V past vdd with acq high, 2.10 V on the upper pfet at ss, 1.98 V, -40 C
+xcg2n g2_n vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xm2n1 g2 acq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm2n2 g2 p1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdrv2 g2 p2 p2b vdd vss phasegen_driver

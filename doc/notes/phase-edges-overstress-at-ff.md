@@ -24,4 +24,4 @@ The first phase generator was attempt 1 on the stress rows and these changes wer
 
 The rows stay unmet at ff_hot and at the cold crossing. What remains is mostly the Miller feedthrough of fast gate edges into inverter outputs that sit at a rail. That bump is about the device's own time constant (a few picoseconds) times the input slew, 20 to 60 mV at ff, whatever the width, so it only falls with much slower edges. In the function bench at ff_hot the worst devices are the acquire NAND's upper NMOS (2.046 V, its middle node 55 mV below vss as a track starts), the p1e pre-driver (2.037 V, its output above vdd) and the reset-done inverter (2.034 V). At the cold crossing they are the acquire-gate PMOS of the p2 gate (2.150 V, the node between its series PMOS kicked 0.1 V above vdd by `p1`) and the `acq` inverter (2.121 V). In the switch bench the worst device is the charge PMOS at turn-on (2.024 V at the cold crossing), because Cboot's bottom plate lifts before the gate-on PMOS has joined the gate to Cboot's top. The phases bench also shows the gating NAND's middle node 0.16 V below vss when `hold_req` rises in a stretched hold, which the function bench does not exercise.
 
-A third attempt put a 4 x 4 um MIM on each floating middle node of the phase generator's stacks (`trk_n` and `acq_n`), which took the acquire NAND off the list and brought the function bench to 2.037 V at ff_hot, where the p1e pre-driver's output is now the worst node. At ss, 1.98 V, -40 C it reads 2.082 V, set by S_rst's bootstrap cascode. For the switch bench, a slower bottom-plate lift lowered the cold crossing to 2.016 V but raised the whole circuit's S_rst cascode to 2.100 V, so it was dropped. The three attempts of each row are recorded in doc/attempts, and both rows stay unmet with those figures.
+A third attempt put a 4 x 4 um MIM on each floating middle node of the phase generator's stacks (`trk_n`, `acq_n`, `g1_n` and `g2_n`), which took the acquire NAND off the list and brought the function bench to 2.037 V at ff_hot, where the p1e pre-driver's output is now the worst node. At ss, 1.98 V, -40 C it reads 2.080 V, set by S_rst's bootstrap cascode. For the switch bench, a slower bottom-plate lift lowered the cold crossing to 2.016 V but raised the whole circuit's S_rst cascode to 2.100 V, so it was dropped. The three attempts of each row are recorded in doc/attempts, and both rows stay unmet with those figures.
