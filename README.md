@@ -142,8 +142,8 @@ reset delay became a current ramp and the test mux gained its series resistor, n
 which it was run on again). `make crossings` runs every block bench and the function bench
 where the supply, temperature and passive ranges cross outside the locked corners
 (`doc/crossings.md`). The function row reads 4.3 to 4.9 mV there, and the reset delay
-97 to 126 ns. Only the two open stress rows miss, and the phase generator's supply current,
-a row set at tt, reads 7.8 uA at ff, high R and C, 1.98 V, 125 C.
+93 to 121 ns. Only the two open stress rows miss, and the phase generator's supply current,
+a row set at tt, reads 7.9 uA at ff, high R and C, 1.98 V, 125 C.
 
 The design review is `doc/design_review.rst`, the design notes are in `doc/notes/`, and the
 sizing table is `doc/sizing-table.md`.
