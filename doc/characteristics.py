@@ -2,7 +2,6 @@
 
 import argparse
 import csv
-import statistics
 import sys
 import tomllib
 from pathlib import Path
@@ -57,7 +56,7 @@ def read_values(path):
                 value = float(text)
             except ValueError:
                 raise ValuesError(f"{path}:{number}: not a number: {text!r}") from None
-            corner = where.split()[0] if where.split() else ""
+            corner = where.replace(",", " ").split()[0] if where.strip() else ""
             values.setdefault(name, {}).setdefault(corner, []).append(value)
     if not values:
         raise ValuesError(f"{path}: no values")
@@ -83,9 +82,10 @@ def limit_text(row):
 
 
 def cell_text(row, numbers):
-    if row.get("samples") and len(numbers) > 1:
-        mean, sigma = statistics.fmean(numbers), statistics.stdev(numbers)
-        return f"{mean:.3g} ± {3 * sigma:.2g} (3σ, {len(numbers)} samples)"
+    # signoff gives a sampled row as its statistic's two bounds
+    if row.get("samples"):
+        statistic = {"3sigma": "mean ± 3 sigma"}.get(row.get("statistic"), row.get("statistic", "every sample"))
+        return f"{min(numbers):.3g} to {max(numbers):.3g} ({statistic}, {row['samples']} samples)"
     return f"{worst(row, numbers):.4g}"
 
 

@@ -105,8 +105,8 @@ that come from a run name it or the row that prints them.
      - With vout selected, the sequencer registers ``hold_req`` into ``atest_en`` on the
        rising clock edge, so the load is connected only inside a stretched hold.
      - ``testmode_error``: the testmode deck runs the sequencer's RTL through d_cosim
-       with 100 pF on the pin and reads 4.0 to 5.9 mV over the four corners (``signoff sim``
-       on the extracted core).
+       with 100 pF on the pin and reads 4.0 to 5.9 mV over the four corners (clean-clone CI
+       run of 2026-12-25 at commit 4aca4fc).
    * - C1
      - Magic's cap_mim_m3_1 generator draws at most 30 by 30 um, while Cc was one
        89.5 um plate and the bias filter one 31.5 um plate. Neither could be drawn as
@@ -151,7 +151,8 @@ that come from a run name it or the row that prints them.
        ff_hot, at 0.9 and 1.3 V. With the first mux the held value moved 0.41 mV at ff_hot.
        A 2 kOhm res_high_po in the in0 path and a 160 um gate keep X at 0.23 V or above,
        and ``cable_held_change`` reads at most 0.006 mV, ``cable_pin_error`` at most
-       0.96 mV against 1.7 mV. The tester procedure discards the first stretch.
+       0.96 mV against 1.7 mV (clean-clone CI run of 2026-12-25). The tester procedure
+       discards the first stretch.
    * - C5
      - Every track starts with a reset to ``vcm``, so the locked agreement figure at the end
        of the hold sees only 0.002 to 0.073 mV of settling residue in the review's own
@@ -162,7 +163,8 @@ that come from a run name it or the row that prints them.
      - The locked figure stays. An own row compares the model with the transistors at
        150 ns into the hold at ss_hot, where about 1 mV of residue is left, against 0.3 mV,
        and prints the 100 ns figure.
-     - ``model_agreement_150`` at ss_hot (0.159 mV), with ``agreement_100_mv`` printed.
+     - ``model_agreement_150`` at ss_hot (0.164 mV in the clean-clone CI run of
+       2026-12-25), with ``agreement_100_mv`` printed.
        A slew-then-two-pole settling model missed it by 1.31 mV, because the Rz zero on the
        PMOS mirror pole leaves a slow tail, so the model's settling uses the OTA's measured
        current curve, both mirror paths and Rz.

@@ -42,9 +42,14 @@ def test_table_gives_each_corner_its_worst_and_names_the_model():
     assert agreement.endswith("| model |")
 
 
-def test_samples_give_mean_and_three_sigma():
+@pytest.mark.parametrize("numbers", [[3.96, 4.35], [4.35, 3.96]])
+def test_sampled_row_gives_its_statistic_bounds(numbers):
+    assert characteristics.cell_text(rows()["offset"], numbers) == "3.96 to 4.35 (mean ± 3 sigma, 3 samples)"
+
+
+def test_sampled_row_is_read_from_its_corner():
     values = characteristics.read_values(CASES / "values.csv")
-    assert characteristics.cell_text(rows()["offset"], values["offset"]["tt"]) == "5 ± 3 (3σ, 3 samples)"
+    assert sorted(values["offset"]["tt"]) == [3.96, 4.35]
 
 
 def test_garbled_value_fails():

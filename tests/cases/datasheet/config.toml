@@ -13,6 +13,7 @@ figure = "offset.offset_mv"
 min = -12
 max = 12
 samples = 3
+statistic = "3sigma"
 unit = "mV"
 
 [[spec]]

@@ -90,48 +90,61 @@ the simulated netlist as the own row `ota_cxv`.
 
 ## Results
 
-The Extracted column comes from `signoff run signoff/crehold.toml` and
-`signoff run signoff/core.toml` in the clean-clone CI run of 2026-12-25 (see Using it), in
-which every bench simulates the extracted OTA and bias mirror and the schematics of the other
-blocks. The Schematic column comes from
-`signoff sim signoff/crehold.toml BENCH --schematic` of the same netlists on the same day.
-Each cell is the worst figure over the four corners, with its corner. The limits are the
-specification's, and rows marked own are the project's own. The full tables are
-`build/signoff/crehold/spec/table.md` and `build/signoff/core/spec/table.md` after
-`make test`.
+The table comes from `signoff run signoff/crehold.toml` and `signoff run signoff/core.toml`
+in the clean-clone CI run of 2026-12-25 at commit 4aca4fc (see Using it). Every analog bench
+simulates the extracted OTA and bias mirror and the schematics of the other blocks. Figures
+of the model bench are the model's, and the sequencer's come from its RTL (Icarus) and its
+routed netlist (OpenROAD). Each cell is the worst figure over the corners of the row, with its
+corner. The limits are the specification's, and rows marked own are the project's own. The
+datasheet (`doc/datasheet.md`) has every row at every corner.
 
-| Row | Limit | Schematic | Extracted | Status |
+| Row | Limit | Worst | Source | Status |
 |---|---|---|---|---|
-| function_tt: largest held error at tt (mV) | at most 14 | 4.64 (tt) | 4.61 (tt) | met |
-| function: largest held error (mV) | at most 14 | 5.87 (ff_hot) | 5.81 (ff_hot) | met |
-| held_error: end of hold against 1 us later (mV) | at most 1 | 0.085 (ss_hot) | 0.104 (ss_hot) | met |
-| gain_error (%) | at most 0.3 | 0.151 (ss_hot) | 0.157 (ss_hot) | met |
-| pm_track (deg) | at least 60 | 66.3 (ff_hot) | 66.8 (ff_hot) | met |
-| pm_hold (deg) | at least 60 | 68.3 (ff_hot) | 68.9 (ff_hot) | met |
-| psrr at 437.5 kHz (dB) | at least 30 | 42.8 (ff_hot) | 42.1 (ff_hot) | met |
-| offset, mean plus 3 sigma of 30 samples (mV) | within 12 | 4.36 (tt) | 4.31 (tt) | met |
-| supply_current (uA) | at most 450 | 194 (tt) | 194 (tt) | met |
-| droop over 7.5 us at 125 C (mV, stretch) | at most 2 | 0.47 (ff_hot) | 0.47 (ff_hot) | met |
-| ota_pm_hold, drawn OTA and bias in the hold loop (deg) | at least 60 | 69.0 (ff_hot) | 69.6 (ff_hot) | met |
-| ota_cxv, inn to out (fF, own) | at most 1 | | 0 | met |
-| hold_settling to 0.3 mV (ns, own) | at most 200 | 181 (ss_hot) | 190 (ss_hot) | met |
-| ota_gain, least of three output levels (dB, own) | at least 55 | 55.4 (ss_hot) | 55.4 (ss_hot) | met |
-| ota_pole_nmos, NMOS mirror pole over crossover (own) | at least 2 | 2.06 (ss_cold) | 2.09 (ss_cold) | met |
-| function_stress, largest device voltage (V, own) | at most 1.98 | 2.046 (ff_hot) | 2.046 (ff_hot) | open |
-| switch_stress (V, own) | at most 1.98 | | 2.004 (ff_hot) | open |
-| testmode_error with a 100 pF tester (mV, own) | at most 14 | | 190 (ss_hot) | open, needs the sequencer |
-| model_agreement, noise, sequencer and flow rows | | | | not built |
+| function_tt: largest held error at tt (mV) | at most 14 | 4.59 (tt) | transistors | met |
+| function: largest held error (mV) | at most 14 | 5.83 (ff_hot) | transistors | met |
+| held_error: end of hold against 1 us later (mV) | at most 1 | 0.105 (ss_hot) | transistors | met |
+| gain_error (%) | at most 0.3 | 0.153 (ss_hot) | transistors | met |
+| pm_track (deg) | at least 60 | 66.8 (ff_hot) | transistors | met |
+| pm_hold (deg) | at least 60 | 68.8 (ff_hot) | transistors | met |
+| psrr at 437.5 kHz (dB) | at least 30 | 41.7 (ff_hot) | transistors | met |
+| offset, mean plus and minus 3 sigma of 30 samples (mV) | within 12 | 3.96 to 4.35 (tt) | transistors | met |
+| supply_current (uA) | at most 450 | 195 (tt) | transistors | met |
+| model_agreement, end of hold (mV) | at most 0.3 | 0.065 (ss_hot) | model against transistors | met |
+| noise, held (uV rms, stretch) | at most 150 | 142 (ff_hot) | model, an estimate | met |
+| droop over 7.5 us at 125 C (mV, stretch) | at most 2 | 0.47 (ff_hot) | transistors, sequencer RTL | met |
+| seq_bench failures | 0 | 0 | RTL | met |
+| seq_reset unknown outputs | 0 | 0 | RTL | met |
+| flow_violations | 0 | 0 | routed | met |
+| flow_setup_slack (ns) | at least 0 | 48.2 (slow) | routed | met |
+| flow_hold_slack (ns) | at least 0 | 0.293 (fast) | routed | met |
+| ota_pm_hold, drawn OTA and bias in the hold loop (deg) | at least 60 | 69.6 (ff_hot) | extracted OTA | met |
+| ota_cxv, inn to out (fF, own) | at most 1 | 0 | extracted OTA | met |
+| model_agreement_150, 150 ns into the hold (mV, own) | at most 0.3 | 0.164 (ss_hot) | model against transistors | met |
+| model_settling to 0.3 mV (ns, own) | at most 200 | 189 (ss_hot) | model | met |
+| hold_settling to 0.3 mV (ns, own) | at most 200 | 190 (ss_hot) | transistors | met |
+| testmode_error with a 100 pF tester (mV, own) | at most 14 | 5.91 (ff_hot) | transistors, sequencer RTL | met |
+| cable_held_change, 100 pF parked at 0 V (mV, own) | at most 0.2 | 0.006 (ss_cold) | transistors, sequencer RTL | met |
+| cable_pin_error at the end of the stretch (mV, own) | at most 1.7 | 0.96 (ss_cold) | transistors, sequencer RTL | met |
+| phases_t_reset (ns, own) | 80 to 150 | 95.2 (ff_hot) to 121.5 (ss_cold) | transistors | met |
+| ota_gain, least of three output levels (dB, own) | at least 55 | 55.4 (ss_hot) | extracted OTA | met |
+| ota_pole_nmos, NMOS mirror pole over crossover (own) | at least 2 | 2.09 (ss_cold) | extracted OTA | met |
+| function_stress, largest device voltage (V, own) | at most 1.98 | 2.037 (ff_hot) | transistors | open, three attempts |
+| switch_stress (V, own) | at most 1.98 | 2.004 (ff_hot) | transistors | open, three attempts |
 
-The extracted core moves the rows by little. Against the schematic the held error grows by
-0.019 mV, the gain error by 0.006 % and the hold settling by 9 ns, and the supply rejection
-falls by 0.7 dB, while the phase margins rise by 0.5 to 0.6 degrees and the NMOS pole ratio
-by 0.03. The schematic carries no wire
-estimates for the drawn blocks, and its junction areas are those of single fingers where the
-layout shares diffusions. The capacitance from `inn` to `out` extracts as zero, so the gain
+Three planted faults are caught in that run: the OTA's inputs swapped (`function_tt`), the
+vout wire estimate typed in picofarads (the model's `model_settling`) and the sequencer's
+test-pin registers on the falling edge (`seq_bench`). A fourth, a pair drain crossed in the
+OTA's layout, is caught by LVS in `signoff/core.toml`.
+
+An earlier comparison of the extracted core with the schematic, at commit d5eed58 before the
+reset delay and the test mux changed, showed the extraction moving the rows by little. The
+held error grew by 0.019 mV, the gain error by 0.006 % and the hold settling by 9 ns, and
+the supply rejection fell by 0.7 dB, while the phase margins rose by 0.5 to 0.6 degrees and
+the NMOS pole ratio by 0.03. The capacitance from `inn` to `out` extracts as zero, so the gain
 error keeps its finite-gain part alone.
 
-The open rows and every part not built yet are listed in `signoff/pending`, each with its
-reason.
+The open rows are listed in `signoff/pending`, each with its reason and best figure. The
+two stress rows carry records of three attempts each (`doc/attempts/`).
 
 Two make targets outside CI close the corners on the same netlists. `make mismatch` runs the
 offset bench with 30 fixed seeds at ss_cold, ss_hot and ff_hot, where mean plus and minus
@@ -179,8 +192,8 @@ Each command builds `.venv` from `requirements.txt` when it is missing, so a fre
 needs no other step. On a clean clone with an empty HOME, `make sim` built the venv and the
 layouts and passed in 8 minutes on 2026-12-25, and it stopped with an error when its deck was
 broken. `bash .ci/run` installs the system packages it needs and runs `make test`, as CI
-does. On a clean clone with an empty HOME it took 1,033 s of wall time on 8 cores
-(109 CPU-minutes) on 2026-12-25, passed 93 unit tests and ended SIGNOFF PASS for
+does. On a clean clone with an empty HOME it took 1,341 s of wall time on 8 cores
+on 2026-12-25 at commit 4aca4fc, passed 194 unit tests and ended SIGNOFF PASS for
 `signoff/core.toml` and SIGNOFF OPEN for `signoff/crehold.toml`, with every failing item on
 the open list. Signoff runs the benches in parallel, so a machine with fewer cores takes
 longer.
