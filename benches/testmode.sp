@@ -13,14 +13,17 @@ vclock clock 0 pulse(0 {vdd} 500n 0.2n 0.2n 269.8n 500n)
 * tester pins: reset, then test mode for four stretched holds, vout on the pin
 * The tester moves test_en inside holds, away from both clock edges. With count = 4 each
 * hold lasts 2230 ns and the cable is on vout for the last 2000 ns of it, enough for the
-* OTA to recharge the cable through the mux at every corner.
+* OTA to recharge the cable through the mux at every corner. A row also runs count = 2,
+* where the cable has 1 us.
+.param count=4
+.param period={(count+1)*500n}
 vreset rst_n 0 pwl(0 0 1100n 0 1100.2n {vdd})
-vtest test_en 0 pwl(0 0 2400n 0 2400.2n {vdd} 12000n {vdd} 12000.2n 0)
+vtest test_en 0 pwl(0 0 2400n 0 2400.2n {vdd} {2400n+3*period+count*500n} {vdd} {2400.2n+3*period+count*500n} 0)
 vbias bias_sel 0 0
-vcount3 count3 0 0
-vcount2 count2 0 {vdd}
-vcount1 count1 0 0
-vcount0 count0 0 0
+vcount3 count3 0 {vdd*floor(count/8)}
+vcount2 count2 0 {vdd*(floor(count/4)-2*floor(count/8))}
+vcount1 count1 0 {vdd*(floor(count/2)-2*floor(count/4))}
+vcount0 count0 0 {vdd*(count-2*floor(count/2))}
 
 * tester cable, 100 pF with the fixture's 10 pF, parked at 0 V
 ccable atest vss 90p
@@ -29,16 +32,16 @@ ccable atest vss 90p
 * input, changed 30 ns into each hold
 * Three samples are discarded: the first track starts before vdd is final, and two full
 * periods at final vdd follow to charge the bootstrap capacitors. The sample at 2270 ns is
-* the last before test mode, those at 2770, 5270, 7770 and 10270 ns are held through
-* stretched holds, and the one at 12770 ns is the first after test mode. The stretched
+* the last before test mode, the next four (from 2770 ns, one period apart) are held through
+* stretched holds, and the one after them is the first after test mode. The stretched
 * samples reach both ends of the range and 0.9 V, where the mux conducts least.
 vinput source 0 pwl(0 0.9
 + 1800n 0.9 1805n 1.2
 + 2300n 1.2 2305n 0.5
 + 2800n 0.5 2805n 1.3
-+ 5300n 1.3 5305n 0.9
-+ 7800n 0.9 7805n 0.6
-+ 10300n 0.6 10305n 1.0)
++ {2800n+period} 1.3 {2805n+period} 0.9
++ {2800n+2*period} 0.9 {2805n+2*period} 0.6
++ {2800n+3*period} 0.6 {2805n+3*period} 1.0)
 
 .save v(vdd) v(vout) v(atest) v(hold_req) v(atest_en)
 
@@ -68,13 +71,17 @@ let inputs[2] = 1.3
 let inputs[3] = 0.9
 let inputs[4] = 0.6
 let inputs[5] = 1.0
+* take the stretch period from the sequencer's own edges
+meas tran stretch_second when v(hold_req)=$&half rise=2
+let period = stretch_second - stretch_start
 let ends = vector(6)
 let ends[0] = 2499n
-let ends[1] = 4999n
-let ends[2] = 7499n
-let ends[3] = 9999n
-let ends[4] = 12499n
-let ends[5] = 12999n
+let index = 1
+while index < 5
+  let ends[index] = stretch_start + index*period - 271n
+  let index = index + 1
+end
+let ends[5] = stretch_start + 4*period + 229n
 let errors = vector(6)
 let index = 0
 while index < 6

@@ -10,4 +10,4 @@ While current still flows into the cable, the hold loop's output resistance turn
 
 ## Fix
 
-The bench now stretches each hold by four periods (`count` = 4), so the cable meets `vout` for 2 us, and it holds one stretched sample at 0.9 V, where the mux conducts least. The largest held error is 4.57 mV at tt, 4.34 mV at ss_cold, 4.02 mV at ss_hot and 5.91 mV at ff_hot, against 2.7 to 5.2 mV for the normal samples before and after test mode in the same runs. A tester that reads the held value must likewise wait for its cable, which the cable bench times at 2.2 to 4.8 us to 1 mV after a cable parked at 0 V joins.
+Not fixed in the circuit. The case with `count` = 2 stays in the testmode bench as the row `testmode_error_short`, which reads 14.51 mV at ss_hot and 9.44 mV at ff_hot (`signoff sim`, 2026-12-25) and stands in `signoff/pending`. The row `testmode_error` stretches each hold by four periods (`count` = 4), so the cable meets `vout` for 2 us, and it holds one stretched sample at 0.9 V, where the mux conducts least. The largest held error is 4.57 mV at tt, 4.34 mV at ss_cold, 4.02 mV at ss_hot and 5.91 mV at ff_hot, against 2.7 to 5.2 mV for the normal samples before and after test mode in the same runs. A tester that reads the held value must likewise wait for its cable, which the cable bench times at 2.2 to 4.8 us to 1 mV after a cable parked at 0 V joins.
