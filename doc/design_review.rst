@@ -107,6 +107,9 @@ that come from a run name it or the row that prints them.
      - ``testmode_error``: the testmode deck runs the sequencer's RTL through d_cosim
        with 100 pF on the pin and reads 4.0 to 5.9 mV over the four corners (clean-clone CI
        run of 2026-12-25 at commit 4aca4fc).
+       With two-period stretches (``testmode_error_short``) a cable parked at 0 V has not
+       settled when the held output is read, 14.5 mV at ss_hot, listed in
+       ``signoff/pending``.
    * - C1
      - Magic's cap_mim_m3_1 generator draws at most 30 by 30 um, while Cc was one
        89.5 um plate and the bias filter one 31.5 um plate. Neither could be drawn as

@@ -201,6 +201,11 @@ ff, high R and C, 1.98 V, 125 C, above its 6 uA share, which is set at tt. The r
 was not run under mismatch in sign-off. Twelve seeds at each end of its window gave 90 to
 132 ns against 80 to 150 ns.
 
+In test mode with short stretches, a tester cable that joins far from `vout` loads the held
+output until it settles. With two-period stretches and 100 pF parked at 0 V, the held output
+is off by up to 14.5 mV at ss_hot against the 14 mV of the test-mode row
+(`testmode_error_short`, open). Stretches of four periods or more meet it.
+
 ## Model and long records
 
 A Python model (`model/`) predicts the held output from block figures that the model bench

@@ -8,6 +8,9 @@ the tester's 10 MOhm appears in the pedestal only and cancels from the droop.
 
 ## Tester connection
 
+The figures below come from the cable, droop and function benches of the clean-clone CI run
+of 2026-12-25 (`signoff run signoff/crehold.toml`), unless a row names another source.
+
 | Item | Value |
 |---|---|
 | Cable and tester input | at most 100 pF in parallel with at least 10 MOhm |
@@ -17,10 +20,12 @@ the tester's 10 MOhm appears in the pedestal only and cancels from the droop.
 | Pin within 0.1 mV, cable parked at 0 V | 7.2 us at ss_cold, 2.9 to 3.6 us elsewhere |
 
 A cable parked far from `vout` does not disturb the held sample. The mux limits the current
-into the cable to what the OTA can supply, and with a 100 pF cable at 0 V meeting a 1.3 V hold
-the held value moves by at most 0.006 mV (cable bench, rows `cable_held_change` and
-`cable_pin_error`, 2026-12-25). The cable needs most of one 7.5 us stretch to reach the held
-level, so the first stretch after the cable joins is only a precharge.
+into the cable to what the OTA can supply, and with a 100 pF cable at 0 V meeting a 0.9 or
+1.3 V hold the held value moves by at most 0.006 mV (row `cable_held_change`). The cable
+needs most of one 7.5 us stretch to reach the held level, so the first stretch after the
+cable joins is only a precharge. Use long stretches. While current still flows into the
+cable, the hold loop's output resistance moves `vout` itself, and with two-period stretches
+the held output is off by up to 14.5 mV at ss_hot (row `testmode_error_short`, open).
 
 ## Procedure
 
@@ -52,7 +57,7 @@ If your tester cannot discard a stretch, park the cable near mid-scale (0.9 V) b
 | Pedestal (held output minus input), mean plus and minus 3 sigma over mismatch | 3.0 to 5.4 mV | offset bench, 30 mismatch samples at ss_cold, ss_hot and ff_hot (doc/mismatch.md) |
 | Pedestal spread, 3 sigma | about 0.4 mV | offset bench at tt |
 | Droop over 7.5 us at 125 C | 0.37 mV (ss_hot) to 0.47 mV (ff_hot), at most 2 mV | droop bench through the sequencer |
-| Current into X at 125 C | 100 to 125 pA | droop bench |
+| Current into X at 125 C | 97 to 125 pA | droop bench |
 | `vbn` | about 0.56 V (ff_hot) to 0.69 V (ss_cold) | function bench |
 
 A droop well above these figures points to leakage into X, and a pedestal outside its range to
