@@ -106,7 +106,7 @@ that come from a run name it or the row that prints them.
        rising clock edge, so the load is connected only inside a stretched hold.
      - ``testmode_error``: the testmode deck runs the sequencer's RTL through d_cosim
        with 100 pF on the pin and reads 4.0 to 5.9 mV over the four corners (clean-clone CI
-       run of 2026-12-25 at commit 4aca4fc).
+       run of 2026-12-25 at commit 4b0830a).
        With two-period stretches (``testmode_error_short``) a cable parked at 0 V has not
        settled when the held output is read, 14.5 mV at ss_hot, listed in
        ``signoff/pending``.

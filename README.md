@@ -91,7 +91,7 @@ the simulated netlist as the own row `ota_cxv`.
 ## Results
 
 The table comes from `signoff run signoff/crehold.toml` and `signoff run signoff/core.toml`
-in the clean-clone CI run of 2026-12-25 at commit 4aca4fc (see Using it). Every analog bench
+in the clean-clone CI run of 2026-12-25 at commit 4b0830a (see Using it). Every analog bench
 simulates the extracted OTA and bias mirror and the schematics of the other blocks. Figures
 of the model bench are the model's, and the sequencer's come from its RTL (Icarus) and its
 routed netlist (OpenROAD). Each cell is the worst figure over the corners of the row, with its
@@ -122,7 +122,8 @@ datasheet (`doc/datasheet.md`) has every row at every corner.
 | model_agreement_150, 150 ns into the hold (mV, own) | at most 0.3 | 0.164 (ss_hot) | model against transistors | met |
 | model_settling to 0.3 mV (ns, own) | at most 200 | 189 (ss_hot) | model | met |
 | hold_settling to 0.3 mV (ns, own) | at most 200 | 190 (ss_hot) | transistors | met |
-| testmode_error with a 100 pF tester (mV, own) | at most 14 | 5.91 (ff_hot) | transistors, sequencer RTL | met |
+| testmode_error with a 100 pF tester, count = 4 (mV, own) | at most 14 | 5.91 (ff_hot) | transistors, sequencer RTL | met |
+| testmode_error_short, the same with count = 2 (mV, own) | at most 14 | 14.51 (ss_hot) | transistors, sequencer RTL | open |
 | cable_held_change, 100 pF parked at 0 V (mV, own) | at most 0.2 | 0.006 (ss_cold) | transistors, sequencer RTL | met |
 | cable_pin_error at the end of the stretch (mV, own) | at most 1.7 | 0.96 (ss_cold) | transistors, sequencer RTL | met |
 | phases_t_reset (ns, own) | 80 to 150 | 95.2 (ff_hot) to 121.5 (ss_cold) | transistors | met |
@@ -144,7 +145,8 @@ the NMOS pole ratio by 0.03. The capacitance from `inn` to `out` extracts as zer
 error keeps its finite-gain part alone.
 
 The open rows are listed in `signoff/pending`, each with its reason and best figure. The
-two stress rows carry records of three attempts each (`doc/attempts/`).
+two stress rows carry records of three attempts each (`doc/attempts/`). The short-stretch
+test-mode row has had no design attempt yet.
 
 Two make targets outside CI close the corners on the same netlists. `make mismatch` runs the
 offset bench with 30 fixed seeds at ss_cold, ss_hot and ff_hot, where mean plus and minus
@@ -192,8 +194,8 @@ Each command builds `.venv` from `requirements.txt` when it is missing, so a fre
 needs no other step. On a clean clone with an empty HOME, `make sim` built the venv, the
 layouts and the sequencer and passed in 133 s on 2026-12-25 at commit 4aca4fc, and in an
 earlier test it stopped with an error when its deck was broken. `bash .ci/run` installs the system packages it needs and runs `make test`, as CI
-does. On a clean clone with an empty HOME it took 1,341 s of wall time on 8 cores
-on 2026-12-25 at commit 4aca4fc, passed 194 unit tests and ended SIGNOFF PASS for
+does. On a clean clone with an empty HOME it took 1,511 s of wall time on 8 cores
+on 2026-12-25 at commit 4b0830a, passed 196 unit tests and ended SIGNOFF PASS for
 `signoff/core.toml` and SIGNOFF OPEN for `signoff/crehold.toml`, with every failing item on
 the open list. Signoff runs the benches in parallel, so a machine with fewer cores takes
 longer.
