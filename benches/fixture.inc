@@ -10,8 +10,11 @@ vreference vbench 0 {vdd}
 iref vbench ibias 10u
 vcommon vcm 0 0.9
 
+* awake
+vpowerdown pd 0 0
+
 * device under test
-xdut vdd vss clk hold_req atest_en atest_sel ibias vcm vin vout atest crehold
+xdut vdd vss clk hold_req pd atest_en atest_sel ibias vcm vin vout atest crehold
 
 * input source, 1 kOhm
 rsource source vin 1k

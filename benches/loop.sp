@@ -11,10 +11,10 @@ iref vbench ibias 10u
 vcommon vcm 0 0.9
 
 * blocks wired as in the top level, with the probe between X and the OTA
-xbias ibias vbn vdd vss bias
+xbias ibias vss diode vbn vdd vss bias
 xota vcm inn vout vbn vdd vss ota
 xsampler vin x b vout p1e p1eb p1 p1b p2 p2b vdd vss fliparound
-xmux vout vbn vss vss atest vdd vss tmux
+xmux vout vdd vss vss vss atest vdd vss tmux
 cwx x vss 3f
 cwvout vout vss 30f
 xdac vout vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5

@@ -5,7 +5,7 @@
 * supplies and bias
 vdd vdd 0 {vdd}
 iref vdd ibias 10u
-xbias ibias vbn vdd 0 bias
+xbias ibias 0 diode vbn vdd 0 bias
 
 * OTA into the DAC load
 vcm inp 0 0.9

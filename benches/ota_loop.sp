@@ -10,7 +10,7 @@ iref vbench ibias 10u
 vcommon vcm 0 0.9
 
 * drawn core
-xbias ibias vbn vdd vss bias
+xbias ibias vss diode vbn vdd vss bias
 xota vcm inn out vbn vdd vss ota
 
 * hold: Cs flipped onto the output, top plate at X, into the DAC load

@@ -17,10 +17,10 @@ rhold hold_source hold_req 1k
 * bias for the reset delay, from the bench current on its own supply
 vbench bench 0 {vdd}
 iref bench ibias 10u
-xbias ibias vbn vdd vss bias
+xbias ibias vss diode vbn vdd vss bias
 vcommon vcm 0 0.9
 
-xdut clk hold_req p1e p1eb p1 p1b p2 p2b ibias vcm vdd vss phasegen
+xdut clk hold_req vss p1e p1eb p1 p1b p2 p2b diode vcm pbias vdd vss phasegen
 
 * load each phase pair with its real switch
 * The top level hangs one bootsw input and 20 fF of wire on each phase, not the 170 fF first

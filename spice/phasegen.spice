@@ -32,11 +32,15 @@ cwm m vss 2f
 cwmb mb vss 2f
 .ends phasegen_driver
 
-.subckt phasegen clk hold_req p1e p1eb p1 p1b p2 p2b ibias vcm vdd vss
-* gate track with the hold request
+.subckt phasegen clk hold_req pd p1e p1eb p1 p1b p2 p2b diode vcm pbias vdd vss
+* gate track with the hold request and power-down
+* hold_b is a NOR, so power-down holds track low whatever clk does
+xmhp1 hold_p hold_req vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmhp2 hold_b pd hold_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmhn1 hold_b hold_req vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmhn2 hold_b pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * 2 um NAND keeps clk to p1e under 1.5 ns at ss_cold
-xmhp hold_b hold_req vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmhn hold_b hold_req vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmtp1 trk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmtp2 trk_b hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmtn1 trk_b clk trk_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -53,18 +57,18 @@ xdrve trk_b p1eb p1e vdd vss phasegen_driver
 * reference current for the reset delay
 * Ten units of the 20/2 um bias diode in series carry a tenth of the bench current, about
 * 0.8 uA. A single narrow device strayed 40 % over the corners through its narrow-width threshold.
-* The chain's 3.4 pF of gate hangs on the diode's own node, ahead of the vbn filter. On vbn it slowed
+* The chain's 3.4 pF of gate hangs on the bias diode's own node, ahead of the vbn filter. On vbn it slowed
 * the filter fourfold and moved the held output by 0.3 mV between 230 ns and 1.2 us of hold.
-xmref0 pbias ibias ref1 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmref1 ref1 ibias ref2 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmref2 ref2 ibias ref3 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmref3 ref3 ibias ref4 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmref4 ref4 ibias ref5 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmref5 ref5 ibias ref6 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmref6 ref6 ibias ref7 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmref7 ref7 ibias ref8 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmref8 ref8 ibias ref9 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmref9 ref9 ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmref0 pbias diode ref1 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmref1 ref1 diode ref2 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmref2 ref2 diode ref3 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmref3 ref3 diode ref4 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmref4 ref4 diode ref5 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmref5 ref5 diode ref6 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmref6 ref6 diode ref7 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmref7 ref7 diode ref8 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmref8 ref8 diode ref9 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmref9 ref9 diode vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * 4/4 um mirror devices keep the ramp current within 2 % over mismatch, where 2/2 um gave 4.7 %
 xmpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -137,6 +141,7 @@ xdrv2 g2 p2 p2b vdd vss phasegen_driver
 
 * wire estimates
 cwhold hold_b vss 2f
+cwholdp hold_p vss 1f
 cwtrk trk_b vss 4f
 cwtrkn trk_n vss 1f
 cwpbias pbias vss 2f

@@ -1,18 +1,33 @@
 * Crehold test-pin mux
 
-.subckt tmux in0 in1 en sel y vdd vss
-* decode enable and select
+.subckt tmux in0 pbias en sel pd y vdd vss
+* decode enable, select and power-down
 * minimum logic, it switches only with the test mode
 xmsp sel_b sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmsn sel_b sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmpp pd_b pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmpn pd_b pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xma0p1 ask0_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xma0p2 ask0_b sel_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xma0p3 ask0_b pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xma0n1 ask0_b en ask0_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xma0n2 ask0_n sel_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xma0n2 ask0_n sel_b ask0_m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xma0n3 ask0_m pd_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xma1p1 ask1_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xma1p2 ask1_b sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xma1p3 ask1_b pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xma1n1 ask1_b en ask1_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xma1n2 ask1_n sel vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xma1n2 ask1_n sel ask1_m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xma1n3 ask1_m pd_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* bias replica for the in1 path
+* The pin shows a copy of the bias diode, never vbn, so a tester cable cannot move the OTA's
+* tail or the reset-delay reference. A 4/4 um diode at the phase generator's reference current,
+* a tenth of the bench current, sits at the bias diode's current density. It is fed only
+* while the in1 path is asked for, so it draws nothing otherwise.
+xmrsource rep_s pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrswitch in1 ask1_b rep_s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmrdiode in1 in1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * break before make
 * the NOR pull-ups are weak so that each path starts only once the other's nfet gate is near vss
@@ -51,7 +66,7 @@ xmg0n pass0 on0 y vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 ad=46.4 as=46.4 pd=32
 xmg0p pass0 on0_b y vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
 * in1 path
-* vbn sits at 0.6 to 0.8 V, where the nfet alone conducts well
+* the replica sits at 0.6 to 0.8 V, where the nfet alone conducts well
 xmg1n in1 on1 y vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmg1p in1 on1_b y vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
@@ -59,8 +74,13 @@ xmg1p in1 on1_b y vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58
 cwselb sel_b vss 2f
 cwask0 ask0_b vss 2f
 cwask0n ask0_n vss 1f
+cwask0m ask0_m vss 1f
 cwask1 ask1_b vss 2f
 cwask1n ask1_n vss 1f
+cwask1m ask1_m vss 1f
+cwpdb pd_b vss 2f
+cwreps rep_s vss 1f
+cwin1 in1 vss 2f
 cwgo0 go0 vss 2f
 cwgo0n go0_n vss 1f
 cwgo1 go1 vss 2f

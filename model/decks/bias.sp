@@ -11,7 +11,7 @@ vreference vbench 0 {vdd}
 iref vbench ibias 10u
 
 * bias into the OTA's tail, the OTA balanced in unity gain at vcm on its own supply
-xbias ibias vbn vdd vss bias
+xbias ibias vss diode vbn vdd vss bias
 vcommon vcm 0 0.9
 vamplifier vddota 0 {vdd}
 xota vcm out out vbn vddota vss ota

@@ -13,12 +13,12 @@ vreference vbench 0 {vdd}
 * The inductor closes the loop at DC only, and the level shift sets the output while both
 * inputs stay at vcm.
 iopen vbench ibiasopen 10u
-xbiasopen ibiasopen vbnopen vdd vss bias
+xbiasopen ibiasopen vss diodeopen vbnopen vdd vss bias
 vplusopen inpopen 0 dc 0.9 ac 0
 xopen inpopen innopen outopen vbnopen vdd vss ota
 xdacopen outopen vss sky130_fd_pr__cap_mim_m3_1 w={dac_w} l={dac_l}
 cwireopen outopen vss {cvout_wire}
-xmuxopen outopen vbnopen vss vss atestopen vdd vss tmux
+xmuxopen outopen vdd vss vss vss atestopen vdd vss tmux
 ctesteropen atestopen vss 10p
 vshift outopen shifted 0
 lfeedback shifted innopen 1e6
@@ -28,7 +28,7 @@ iload 0 outopen dc 0 ac 0
 
 * output current at full input overdrive, and input capacitance, output held at a level
 iforce vbench ibiasforce 10u
-xbiasforce ibiasforce vbnforce vdd vss bias
+xbiasforce ibiasforce vss diodeforce vbnforce vdd vss bias
 vplusforce inpforce 0 0.9
 vminusforce innforce 0 dc 0.9 ac 0
 xforce inpforce innforce outforce vbnforce vdd vss ota
@@ -36,12 +36,12 @@ vforce outforce 0 0.9
 
 * hold: Cs flipped onto the output through S_flip, top plate at X, into the DAC load
 ihold vbench ibiashold 10u
-xbiashold ibiashold vbnhold vdd vss bias
+xbiashold ibiashold vss diodehold vbnhold vdd vss bias
 vplushold inphold 0 0.9
 xhold inphold innhold outhold vbnhold vdd vss ota
 xdachold outhold vss sky130_fd_pr__cap_mim_m3_1 w={dac_w} l={dac_l}
 cwirehold outhold vss {cvout_wire}
-xmuxhold outhold vbnhold vss vss atesthold vdd vss tmux
+xmuxhold outhold vdd vss vss vss atesthold vdd vss tmux
 ctesterhold atesthold vss 10p
 rflip outhold bhold {ron_flip}
 cbhold bhold vss {cb_outside}
@@ -55,12 +55,12 @@ rlevelhold levelhold xhold 100meg
 
 * track: S_rst ties X to the output, Cs to the input through S_in and the source
 itrack vbench ibiastrack 10u
-xbiastrack ibiastrack vbntrack vdd vss bias
+xbiastrack ibiastrack vss diodetrack vbntrack vdd vss bias
 vplustrack inptrack 0 0.9
 xtrack inptrack inntrack outtrack vbntrack vdd vss ota
 xdactrack outtrack vss sky130_fd_pr__cap_mim_m3_1 w={dac_w} l={dac_l}
 cwiretrack outtrack vss {cvout_wire}
-xmuxtrack outtrack vbntrack vss vss atesttrack vdd vss tmux
+xmuxtrack outtrack vdd vss vss vss atesttrack vdd vss tmux
 ctestertrack atesttrack vss 10p
 rreset outtrack xtrack {ron_reset}
 xcstrack xtrack btrack sky130_fd_pr__cap_mim_m3_1 w={cs_w} l={cs_l}

@@ -15,7 +15,7 @@ vcommon vcm 0 0.9
 vclock clock 0 pulse(0 {vdd} 230n 0.2n 0.2n 269.8n 500n)
 rclock clock clk 50
 vhold hold_req 0 0
-xphases clk hold_req p1e p1eb p1 p1b p2 p2b ibias vcm vdd vss phasegen
+xphases clk hold_req vss p1e p1eb p1 p1b p2 p2b diode vcm pbias vdd vss phasegen
 cwphase1 p1 vss 20f
 cwphase1b p1b vss 20f
 cwphase1e p1e vss 20f
@@ -28,7 +28,7 @@ cwphase2b p2b vss 20f
 * closes, as after a hold, and steps to vcm as the track starts. 100 MOhm from vout to X
 * sets the operating point and carries picoamperes in the transient.
 vplus plus 0 pwl(0 {previous} 230n {previous} 230.2n 0.9)
-xbias ibias vbn vdd vss bias
+xbias ibias vss diode vbn vdd vss bias
 xota plus x vout vbn vdd vss ota
 vmeasure x xswitch 0
 xreset vout xswitch p1e p1eb vdd vss bootsw
@@ -45,7 +45,7 @@ xdac vout vss sky130_fd_pr__cap_mim_m3_1 w={dac_w} l={dac_l}
 cxwire x vss {cx_wire}
 cbwire b vss {cb_wire}
 cvoutwire vout vss {cvout_wire}
-xmux vout vbn vss vss atest vdd vss tmux
+xmux vout vdd vss vss vss atest vdd vss tmux
 ctester atest vss 10p
 rtester atest vss 10meg
 

@@ -11,7 +11,7 @@ vreference vbench 0 {vdd}
 iref vbench ibias 10u
 
 * OTA with its output held at a level and inn swept around vcm
-xbias ibias vbn vdd vss bias
+xbias ibias vss diode vbn vdd vss bias
 vplus inp 0 0.9
 vminus inn 0 0.9
 xota inp inn out vbn vdd vss ota

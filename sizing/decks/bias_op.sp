@@ -8,7 +8,7 @@ vdd vdd 0 $vdd
 vss vss 0 0
 ibias vdd ibias 10u
 
-xdut ibias vbn vdd vss bias
+xdut ibias vss diode vbn vdd vss bias
 
 .control
 op

@@ -11,7 +11,7 @@ ibias vdd ibias 10u
 vin inp 0 0.9
 
 * bias block and OTA in unity gain
-xbias ibias vbn vdd vss bias
+xbias ibias vss diode vbn vdd vss bias
 xdut inp out out vbn vdd vss ota
 cload out vss 2p
 

@@ -14,8 +14,8 @@ vcm vcm 0 0.9
 vclk clk 0 0
 vhold hold_req 0 0
 
-xbias ibias vbn vdd vss bias
-xdut clk hold_req p1e p1eb p1 p1b p2 p2b ibias vcm vdd vss phasegen
+xbias ibias vss diode vbn vdd vss bias
+xdut clk hold_req vss p1e p1eb p1 p1b p2 p2b diode vcm pbias vdd vss phasegen
 
 .control
 op
