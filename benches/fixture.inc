@@ -4,10 +4,13 @@
 .include spice/crehold.spice
 
 * supplies and bench references
-* The bench current has its own supply, so it does not count in the IP's vdd current.
+* The bench current has its own supply, so it does not count in the IP's vdd current. Like a
+* chip's reference it falls to zero as ibias nears that supply, because the bias opens its
+* input until vdd is up and in power-down, where an ideal source would drive the pin to
+* hundreds of volts.
 vground vss 0 0
 vreference vbench 0 {vdd}
-iref vbench ibias 10u
+bref vbench ibias i=10u*tanh(max(v(vbench)-v(ibias), 0)/0.1)
 vcommon vcm 0 0.9
 
 * awake

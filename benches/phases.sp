@@ -15,8 +15,9 @@ vhold hold_source 0 pwl(0 0 2001n 0 2001.2n {vdd} 2501n {vdd} 2501.2n 0)
 rhold hold_source hold_req 1k
 
 * bias for the reset delay, from the bench current on its own supply
+* The current falls to zero as ibias nears that supply, as the fixture's does.
 vbench bench 0 {vdd}
-iref bench ibias 10u
+bref bench ibias i=10u*tanh(max(v(bench)-v(ibias), 0)/0.1)
 xbias ibias vss diode vbn vdd vss bias
 vcommon vcm 0 0.9
 

@@ -82,6 +82,11 @@ xmpswitch delay trk_b charge vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 a
 * The stop sits next to the source. Next to the ramp it held vdd on its far side while the ramp
 * emptied at the sampling instant, 2.10 V across it at ss, 1.98 V, -40 C.
 xmpstop charge reset_done source vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* park the ramp's source at vdd in hold
+* The mirror alone holds it there only once pbias has settled. After power-up or power-down the
+* reference chain takes about a microsecond, and the falling pbias coupled the floating node
+* 0.3 V below vss through the mirror device, 2.10 V across it at tt.
+xmppark source p1e vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * 6.4 um of MIM gives 95 to 127 ns over the corners and crossings, 90 to 132 ns with mismatch
 xcd delay vss sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
 
