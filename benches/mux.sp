@@ -10,17 +10,22 @@ vout vout_source 0 pwl(0 1.3 2500n 1.3 2510n 0.5 5800n 0.5 5810n 0.9)
 rout vout_source in0 1k
 cout in0 vss 27p
 
-* vbn from the bias filter
-vbn vbn_source 0 0.7
-rbn vbn_source in1 1k
+* bias and phase generator, whose reference feeds the bias replica on in1
+vbench bench 0 {vdd}
+iref bench ibias 10u
+xbias ibias vss diode vbn vdd vss bias
+vcommon vcm 0 0.9
+vclk clk 0 0
+xphases clk vss vss p1e p1eb p1 p1b p2 p2b diode vcm pbias vdd vss phasegen
 
-* enable: settle to 1.3 V, kick at 1.3 V, settle to 0.5 V, kick at 0.5 V, select back and forth, settle to 0.9 V
+* enable: settle to 1.3 V, kick at 1.3 V, settle to 0.5 V, kick at 0.5 V, select back and forth, settle to 0.9 V,
+* then show the bias replica
 ven en_source 0 pwl(0 0 100n 0 100.2n {vdd} 2100n {vdd} 2100.2n 0 3000n 0 3000.2n {vdd} 4000n {vdd} 4000.2n 0 4500n 0 4500.2n {vdd} 5700n {vdd} 5700.2n 0 6000n 0 6000.2n {vdd})
 ren en_source en 1k
-vsel sel_source 0 pwl(0 0 5000n 0 5000.2n {vdd} 5500n {vdd} 5500.2n 0)
+vsel sel_source 0 pwl(0 0 5000n 0 5000.2n {vdd} 5500n {vdd} 5500.2n 0 8000n 0 8000.2n {vdd})
 rsel sel_source sel 1k
 
-xdut in0 in1 en sel y vdd vss tmux
+xdut in0 pbias en sel vss y vdd vss tmux
 
 * tester pin
 cpin y vss 10p
@@ -33,16 +38,16 @@ rpin y vss 10meg
 vron ron_in0 0 0.9
 eron ron_y_ref 0 ron_in0 0 1
 vdrop ron_y ron_y_ref -0.01
-xron ron_in0 in1 vdd vss ron_y vdd vss tmux
+xron ron_in0 pbias vdd vss vss ron_y vdd vss tmux
 
 * capacitance copy, disabled as in normal operation, y on the tester load
 vcap cap_in0 0 dc 0.9 ac 1
-xcap cap_in0 in1 vss vss cap_y vdd vss tmux
+xcap cap_in0 pbias vss vss vss cap_y vdd vss tmux
 ccappin cap_y vss 10p
 rcappin cap_y vss 10meg
 
 .control
-save vdd en y in0 xdut.on0 xdut.on0_b xdut.on1 xdut.on1_b vdrop#branch vcap#branch
+save vdd en y in0 diode xdut.in1 xdut.on0 xdut.on0_b xdut.on1 xdut.on1_b vdrop#branch vcap#branch
 
 * on-resistance over the in0 range
 dc vron 0.5 1.3 0.01
@@ -55,7 +60,7 @@ ac lin 1 1meg 1meg
 let cin0 = abs(imag(vcap#branch))/(2*pi*1e6)*1e15
 echo "cin0_ff = $&cin0"
 
-tran 50p 8000n
+tran 50p 10000n
 let supply = v(vdd)[0]
 let half = supply/2
 let low = supply*0.1
@@ -110,5 +115,15 @@ let bbm_gap = min(gap_to1, gap_to0)
 let overlap = -bbm_gap
 echo "bbm_gap_ns = $&bbm_gap"
 echo "overlap_ns = $&overlap"
+
+* bias replica on the pin against the bias diode
+meas tran pin_bias find v(y) at=9950n
+meas tran replica find v(xdut.in1) at=9950n
+meas tran bias_diode find v(diode) at=9950n
+let replica_mv = (replica - bias_diode)*1e3
+let pin_bias_mv = (pin_bias - bias_diode)*1e3
+echo "bias diode $&bias_diode V, replica $&replica V, pin $&pin_bias V"
+echo "replica_mv = $&replica_mv"
+echo "pin_bias_mv = $&pin_bias_mv"
 .endc
 .end

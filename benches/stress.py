@@ -244,11 +244,26 @@ def node_voltage(waves, net, time_size):
 
 # stress table
 
-def stress_table(devices, waves, start):
+def edge_window(waves, net, span):
+    """Points within span seconds after each edge of a net, at half its swing."""
     time = waves["time"]
-    window = time >= start
+    level = node_voltage(waves, net, time.size)
+    middle = (np.max(level) + np.min(level)) / 2
+    if np.max(level) - np.min(level) < 0.1:
+        raise StressError(f"net {net} never moves, so no edge of it can be found")
+    above = level > middle
+    edges = time[1:][above[1:] != above[:-1]]
+    window = np.zeros(time.size, dtype=bool)
+    for edge in edges:
+        window |= (time >= edge) & (time <= edge + span)
+    return window, edges
+
+
+def stress_table(devices, waves, start, window=None):
+    time = waves["time"]
+    window = (time >= start) if window is None else window & (time >= start)
     if not np.any(window):
-        raise StressError(f"no point of the run lies after {start:g} s")
+        raise StressError(f"no point of the run lies in the counted window after {start:g} s")
     rows = []
     for path, model, drain, gate, source in devices:
         vd, vg, vs = (node_voltage(waves, net, time.size)[window] for net in (drain, gate, source))
@@ -262,6 +277,8 @@ def main(argv=None):
     parser.add_argument("--raw", default="stress.raw", help="raw file in the run folder")
     parser.add_argument("--netlist", default="run.sp", help="netlist in the run folder")
     parser.add_argument("--from", dest="start", type=float, default=0.0, help="first counted time, s")
+    parser.add_argument("--around", metavar="NET", help="count only the span after each edge of this net")
+    parser.add_argument("--span", type=float, default=1e-6, help="counted time after each edge, s")
     options = parser.parse_args(argv)
     try:
         if not options.dir:
@@ -273,7 +290,12 @@ def main(argv=None):
         devices = netlist.devices()
         print(f"stress: {len(devices)} MOS devices, reading {folder / options.raw}", flush=True)
         waves = read_raw(folder / options.raw)
-        rows = stress_table(devices, waves, options.start)
+        window = None
+        if options.around:
+            window, edges = edge_window(waves, options.around.lower(), options.span)
+            listed = ", ".join(f"{edge * 1e9:.1f}" for edge in edges)
+            print(f"stress: counting {options.span * 1e9:g} ns after each edge of {options.around} (ns: {listed})")
+        rows = stress_table(devices, waves, options.start, window)
     except StressError as error:
         print(f"stress: error: {error}", file=sys.stderr)
         return 1

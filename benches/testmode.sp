@@ -19,15 +19,20 @@ vclock clock 0 pulse(0 {vdd} 500n 0.2n 0.2n 269.8n 500n)
 .param period={(count+1)*500n}
 vreset rst_n 0 pwl(0 0 1100n 0 1100.2n {vdd})
 vtest test_en 0 pwl(0 0 2400n 0 2400.2n {vdd} {2400n+3*period+count*500n} {vdd} {2400.2n+3*period+count*500n} 0)
-vbias bias_sel 0 0
+* show_bias = 1 puts the bias replica on the pin for the whole of test mode
+.param show_bias=0
+.param bias_level={show_bias}
+.csparam bias_selected={bias_level}
+vbias bias_sel 0 {bias_level*vdd}
 vcount3 count3 0 {vdd*floor(count/8)}
 vcount2 count2 0 {vdd*(floor(count/4)-2*floor(count/8))}
 vcount1 count1 0 {vdd*(floor(count/2)-2*floor(count/4))}
 vcount0 count0 0 {vdd*(count-2*floor(count/2))}
 
-* tester cable, 100 pF with the fixture's 10 pF, parked at 0 V
+* tester cable, 100 pF with the fixture's 10 pF, parked at 0 V unless park says otherwise
+.param park=0
 ccable atest vss 90p
-.ic v(atest)=0
+.ic v(atest)={park}
 
 * input, changed 30 ns into each hold
 * Three samples are discarded: the first track starts before vdd is final, and two full
@@ -43,10 +48,11 @@ vinput source 0 pwl(0 0.9
 + {2800n+2*period} 0.9 {2805n+2*period} 0.6
 + {2800n+3*period} 0.6 {2805n+3*period} 1.0)
 
-.save v(vdd) v(vout) v(atest) v(hold_req) v(atest_en)
-
 .control
 tran 0.05n 13010n 0 0.1n
+
+* write every node for the stress check
+write stress.raw
 
 * find each hold's end and the cable's time on vout
 * A sequencer that never stretched would leave these measures empty and void the run.
@@ -55,13 +61,18 @@ meas tran stretch_start when v(hold_req)=$&half rise=1
 meas tran stretch_last_end when v(hold_req)=$&half fall=4
 meas tran cable_on when v(atest_en)=$&half rise=1
 meas tran cable_off when v(atest_en)=$&half fall=1
-meas tran cable_last_off when v(atest_en)=$&half fall=4
+let last_stretch_ns = (stretch_last_end - stretch_start)*1e9
+echo "hold_req spans $&last_stretch_ns ns over the four stretched holds"
+* With vout selected the cable joins inside each stretch, and with the bias replica selected
+* it stays on for the whole of test mode.
 let cable_from_ns = (cable_on - 2770n)*1e9
 let cable_to_ns = (cable_off - 2770n)*1e9
-echo "first stretched hold: cable on vout from $&cable_from_ns ns to $&cable_to_ns ns after sampling"
-let last_stretch_ns = (stretch_last_end - stretch_start)*1e9
-let last_cable_ns = (cable_last_off - cable_on)*1e9
-echo "hold_req and cable span $&last_stretch_ns ns and $&last_cable_ns ns over the four stretched holds"
+echo "cable on from $&cable_from_ns ns to $&cable_to_ns ns after the first stretched sampling instant"
+if bias_selected < 0.5
+  meas tran cable_last_off when v(atest_en)=$&half fall=4
+  let last_cable_ns = (cable_last_off - cable_on)*1e9
+  echo "cable spans $&last_cable_ns ns over the four stretched holds"
+end
 
 * held samples, each at the end of its hold
 let inputs = vector(6)
@@ -103,5 +114,34 @@ echo "last sample before test mode: $&before_error_mv mV"
 echo "first sample after test mode: $&after_error_mv mV"
 let error_mv = vecmax(abs(errors))
 echo "error_mv = $&error_mv"
+let next_error_mv = abs(after_error_mv)
+echo "next_error_mv = $&next_error_mv"
+
+* reset delay of each track while the pin is on
+meas tran test_on when v(test_en)=$&half rise=1
+meas tran test_off when v(test_en)=$&half fall=1
+meas tran pin_on when v(atest_en)=$&half rise=1
+let track = 1
+while track < 4
+  unlet p1e_up p2_down
+  meas tran p1e_up when v(xdut.p1e)=$&half rise=$&track from=$&pin_on
+  meas tran p2_down when v(xdut.p2)=$&half fall=1 from=$&p1e_up
+  let t_reset_on_ns = (p2_down - p1e_up)*1e9
+  echo "t_reset_on_ns = $&t_reset_on_ns"
+  let track = track + 1
+end
+
+* bias line against its level before test mode, at the end of each period
+let before_time = test_on - 10n
+meas tran vbn_before find v(xdut.vbn) at=$&before_time
+let vbn_shift_mv = 0
+let sample_time = test_on + 490n
+let stop_time = test_off + 1000n
+while sample_time < stop_time
+  meas tran vbn_now find v(xdut.vbn) at=$&sample_time
+  let vbn_shift_mv = max(vbn_shift_mv, 1000*abs(vbn_now - vbn_before))
+  let sample_time = sample_time + 500n
+end
+echo "vbn_shift_mv = $&vbn_shift_mv"
 .endc
 .end

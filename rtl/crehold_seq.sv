@@ -11,7 +11,12 @@ module crehold_seq (
     output logic       atest_sel
 );
 
+    // A 100 pF cable parked far from vout needs about 2 us on the pin before the held value
+    // is back within the function limit, so shorter stretches keep the pin off.
+    localparam logic [3:0] SHORTEST_SHOWN = 4'd4;
+
     logic [3:0] remaining;
+    logic       shown;
 
     // stretch the hold on falling edges
     // Reset is synchronous to the falling edge too: an asynchronous clear inside a
@@ -20,6 +25,7 @@ module crehold_seq (
         if (!rst_n || !test_en) begin
             hold_req  <= 1'b0;
             remaining <= 4'd0;
+            shown     <= 1'b0;
         end else if (hold_req) begin
             remaining <= remaining - 4'd1;
             if (remaining == 4'd1)
@@ -27,6 +33,7 @@ module crehold_seq (
         end else if (count != 4'd0) begin
             hold_req  <= 1'b1;
             remaining <= count;
+            shown     <= count >= SHORTEST_SHOWN;
         end
     end
 
@@ -37,7 +44,7 @@ module crehold_seq (
             atest_sel <= 1'b0;
         end else begin
             atest_sel <= bias_sel;
-            atest_en  <= bias_sel ? test_en : hold_req;
+            atest_en  <= bias_sel ? test_en : hold_req && shown;
         end
     end
 

@@ -13,12 +13,17 @@ xma0p3 ask0_b pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24
 xma0n1 ask0_b en ask0_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xma0n2 ask0_n sel_b ask0_m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xma0n3 ask0_m pd_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* hold the stack's lower node
+* With en low it floats once pd_b falls, and the falling gate pulled it below vss, 2.05 V across
+* the en device at ff_hot. It moves only with power-down, so its MIM costs no delay.
+xca0m ask0_m vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xma1p1 ask1_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xma1p2 ask1_b sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xma1p3 ask1_b pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xma1n1 ask1_b en ask1_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xma1n2 ask1_n sel ask1_m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xma1n3 ask1_m pd_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xca1m ask1_m vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * bias replica for the in1 path
 * The pin shows a copy of the bias diode, never vbn, so a tester cable cannot move the OTA's

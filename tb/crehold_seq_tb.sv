@@ -79,7 +79,7 @@ module crehold_seq_tb;
             model_sel = 1'b0;
         end else begin
             model_sel = bias_sel;
-            model_en = bias_sel ? test_en : model_hold;
+            model_en = bias_sel ? test_en : model_hold && stretch_count >= 4;
         end
     endtask
 

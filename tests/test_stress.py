@@ -132,6 +132,35 @@ def test_window_skips_start(run, capsys):
     assert rows["xtop.xmid.xleaf.xn"] == pytest.approx([0.8, 0.4, 1.2], abs=1e-3)
 
 
+def test_around_edges(run, capsys):
+    print("stress: only the span after each edge of a net is counted")
+    waves = dict(BASE, pd=[0.0] * 7 + [1.8] * 4)
+    write_raw(run / "stress.raw", waves)
+    assert stress.main(["--dir", str(run), "--around", "pd", "--span", "1.5e-9"]) == 0
+    output = capsys.readouterr().out
+    rows = rows_of(output)
+    assert rows["xtop.xmid.xleaf.xn"] == pytest.approx([0.8, 0.4, 1.2], abs=1e-3)
+    assert rows["xtop.xmid.xleaf.xp"] == pytest.approx([0.4, 1.4, 1.0], abs=1e-3)
+    assert figure(output) == pytest.approx(1.4, abs=1e-3)
+
+    # a falling edge opens a second window, which holds the peak on b
+    waves = dict(BASE, pd=[1.8] * 4 + [0.0] * 3 + [1.8] * 4)
+    write_raw(run / "stress.raw", waves)
+    assert stress.main(["--dir", str(run), "--around", "pd", "--span", "1.5e-9"]) == 0
+    output = capsys.readouterr().out
+    assert rows_of(output)["xtop.xmid.xleaf.xn"] == pytest.approx([1.5, 0.7, 1.2], abs=1e-3)
+    assert figure(output) == pytest.approx(1.7, abs=1e-3)
+
+
+def test_around_a_net_that_never_moves(run, capsys):
+    print("stress: a net with no edge fails")
+    write_raw(run / "stress.raw", dict(BASE, pd=[0.0] * 11))
+    assert stress.main(["--dir", str(run), "--around", "pd"]) == 1
+    captured = capsys.readouterr()
+    assert "never moves" in captured.err
+    assert "stress_v" not in captured.out
+
+
 def test_missing_raw(run, capsys):
     print("stress: missing raw file")
     assert stress.main(["--dir", str(run)]) == 1
