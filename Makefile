@@ -1,7 +1,6 @@
 # Crehold
 
 PYTHON := .venv/bin/python
-PYTHON_EXE ?= /opt/eda/bin/python
 CONFIG := signoff/crehold.toml
 SIM := build/signoff/crehold.sim.function/spec/function/tt
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -48,8 +47,11 @@ $(SEQUENCER): rtl/crehold_seq.sv
 sequencer: $(SEQUENCER)
 
 # picture each drawn cell
+# PYTHON_EXE comes from the environment and must have the klayout module
 layout-plots: layout
-	$(foreach cell,$(CELLS),$(PYTHON_EXE) doc/plots/layout.py build/layout/$(cell).gds doc/plots/$(cell)_layout.png &&) true
+	@test -n "$(PYTHON_EXE)" || { echo "error: PYTHON_EXE is not set; point it at a Python that has the klayout module"; exit 1; }
+	@"$(PYTHON_EXE)" -c "import klayout.lay" || { echo "error: $(PYTHON_EXE) has no klayout module"; exit 1; }
+	$(foreach cell,$(CELLS),"$(PYTHON_EXE)" doc/plots/layout.py build/layout/$(cell).gds doc/plots/$(cell)_layout.png &&) true
 
 # run the function bench at tt and plot it
 sim: $(PYTHON) layout $(SEQUENCER)

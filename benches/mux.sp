@@ -120,7 +120,7 @@ echo "overlap_ns = $&overlap"
 meas tran pin_bias find v(y) at=9950n
 meas tran replica find v(xdut.in1) at=9950n
 meas tran bias_diode find v(diode) at=9950n
-let replica_mv = (replica - bias_diode)*1e3
+let replica_mv = abs(replica - bias_diode)*1e3
 let pin_bias_mv = (pin_bias - bias_diode)*1e3
 echo "bias diode $&bias_diode V, replica $&replica V, pin $&pin_bias V"
 echo "replica_mv = $&replica_mv"

@@ -17,13 +17,22 @@ vselect atest_sel 0 0
 * constant input
 vinput source 0 1.1
 
-.save v(vout)
+.save v(vout) v(vdd)
 
 .control
 tran 0.05n 17500n 0 0.1n
 
+* measure the tone on vdd over its first seven cycles
+meas tran vdd_low min v(vdd) from=1500n to=17500n
+meas tran vdd_high max v(vdd) from=1500n to=17500n
+let tone_peak = (vdd_high - vdd_low)/2
+let tone_middle = (vdd_high + vdd_low)/2
+meas tran tone_first when v(vdd)=$&tone_middle rise=1 from=1500n
+meas tran tone_eighth when v(vdd)=$&tone_middle rise=8 from=1500n
+let tone_hz = 7/(tone_eighth - tone_first)
+
 * report the tone and 32 held values for the fit
-echo "psrr tone 0.01 V peak at 437500 Hz"
+echo "psrr tone $&tone_peak V peak at $&tone_hz Hz"
 let index = 0
 while index < 32
   let held_time = 1499n + 500n*index

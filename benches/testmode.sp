@@ -59,19 +59,26 @@ write stress.raw
 let half = v(vdd)[length(v(vdd))-1]/2
 meas tran stretch_start when v(hold_req)=$&half rise=1
 meas tran stretch_last_end when v(hold_req)=$&half fall=4
-meas tran cable_on when v(atest_en)=$&half rise=1
-meas tran cable_off when v(atest_en)=$&half fall=1
 let last_stretch_ns = (stretch_last_end - stretch_start)*1e9
 echo "hold_req spans $&last_stretch_ns ns over the four stretched holds"
-* With vout selected the cable joins inside each stretch, and with the bias replica selected
-* it stays on for the whole of test mode.
-let cable_from_ns = (cable_on - 2770n)*1e9
-let cable_to_ns = (cable_off - 2770n)*1e9
-echo "cable on from $&cable_from_ns ns to $&cable_to_ns ns after the first stretched sampling instant"
-if bias_selected < 0.5
-  meas tran cable_last_off when v(atest_en)=$&half fall=4
-  let last_cable_ns = (cable_last_off - cable_on)*1e9
-  echo "cable spans $&last_cable_ns ns over the four stretched holds"
+
+* find the cable's time on the pin
+* With vout selected the cable joins inside stretches of four periods or more, and with the
+* bias replica selected it stays on for the whole of test mode.
+meas tran pin_highest max v(atest_en)
+if pin_highest < half
+  echo "the pin never joins: the sequencer keeps it off in stretches this short"
+else
+  meas tran cable_on when v(atest_en)=$&half rise=1
+  meas tran cable_off when v(atest_en)=$&half fall=1
+  let cable_from_ns = (cable_on - 2770n)*1e9
+  let cable_to_ns = (cable_off - 2770n)*1e9
+  echo "cable on from $&cable_from_ns ns to $&cable_to_ns ns after the first stretched sampling instant"
+  if bias_selected < 0.5
+    meas tran cable_last_off when v(atest_en)=$&half fall=4
+    let last_cable_ns = (cable_last_off - cable_on)*1e9
+    echo "cable spans $&last_cable_ns ns over the four stretched holds"
+  end
 end
 
 * held samples, each at the end of its hold
@@ -117,18 +124,19 @@ echo "error_mv = $&error_mv"
 let next_error_mv = abs(after_error_mv)
 echo "next_error_mv = $&next_error_mv"
 
-* reset delay of each track while the pin is on
+* reset delay of each track while the bias replica is on the pin
 meas tran test_on when v(test_en)=$&half rise=1
 meas tran test_off when v(test_en)=$&half fall=1
-meas tran pin_on when v(atest_en)=$&half rise=1
-let track = 1
-while track < 4
-  unlet p1e_up p2_down
-  meas tran p1e_up when v(xdut.p1e)=$&half rise=$&track from=$&pin_on
-  meas tran p2_down when v(xdut.p2)=$&half fall=1 from=$&p1e_up
-  let t_reset_on_ns = (p2_down - p1e_up)*1e9
-  echo "t_reset_on_ns = $&t_reset_on_ns"
-  let track = track + 1
+if bias_selected > 0.5
+  let track = 1
+  while track < 4
+    unlet p1e_up p2_down
+    meas tran p1e_up when v(xdut.p1e)=$&half rise=$&track from=$&cable_on
+    meas tran p2_down when v(xdut.p2)=$&half fall=1 from=$&p1e_up
+    let t_reset_on_ns = (p2_down - p1e_up)*1e9
+    echo "t_reset_on_ns = $&t_reset_on_ns"
+    let track = track + 1
+  end
 end
 
 * bias line against its level before test mode, at the end of each period

@@ -95,7 +95,7 @@ def table(rows, values):
     for row in rows:
         found = values.get(row["name"])
         if not found:
-            continue
+            raise ValuesError(f"row {row['name']} has no values, so its run is incomplete")
         bench = row["figure"].split(".")[0]
         cells = [cell_text(row, found[corner]) if corner in found else "" for corner in CORNERS]
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")

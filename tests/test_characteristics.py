@@ -62,6 +62,13 @@ def test_missing_values_fail():
         characteristics.read_values(CASES / "absent.csv")
 
 
+def test_row_with_no_values_fails():
+    print("datasheet: a row that its run left without values")
+    values = characteristics.read_values(CASES / "row_missing.csv")
+    with pytest.raises(characteristics.ValuesError, match="t_reset has no values"):
+        characteristics.table(list(rows().values()), values)
+
+
 def test_datasheet_without_markers_fails():
     with pytest.raises(characteristics.ValuesError):
         characteristics.replace_section("no markers here", "table")
