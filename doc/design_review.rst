@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed against the specification before any design work, by reading and
 hand calculation, and a second reading added two cases on test mode and on the extracted
-core (T1 and T2). A review of the first circuit added C1 to C5, and a review of the reset
-delay's redesign as a current ramp added D1 to D3. Each finding below has the
+core (T1 and T2). A review of the first circuit added C1 to C5, and runs of the reset
+delay's redesign as a current ramp found D1 to D3, which no separate review recorded. Each finding below has the
 failing case, its severity, the fix and the bench, row or test that covers it now. Figures
 that come from a run name it or the row that prints them.
 

@@ -1,8 +1,9 @@
 # switch_stress, attempt 1
 
-The first bootstrapped switch had no balancing device on the gate-on PMOS's gate `pg`.
+Commit 75035af. A 1.5 um NMOS gated by `onb`, with drain and source on `pg`, cancels the edge charge that the reset PMOS and pull-down NMOS couple onto `pg` at turn-on.
 
 | Run | Corner | stress_v | Worst device |
 |---|---|---|---|
-| switch bench, signoff sim | ff_hot | 2.020 V | the gate-on PMOS, `pg` 40 mV above vdd at the `on` edge |
-| switch bench, signoff sim | ff, 1.98 V, -40 C | 2.034 V | |
+| switch bench, signoff run | ff_hot | 2.004 V | |
+| switch bench, make crossings at commit aff044f | ss, R and C high, 1.98 V, -40 C | 2.039 V | the charge PMOS at turn-on |
+| switch bench, make crossings at commit aff044f | ff, R and C high, 1.98 V, 125 C | 2.003 V | |
