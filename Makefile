@@ -5,7 +5,7 @@ PYTHON_EXE ?= /opt/eda/bin/python
 CONFIG := signoff/crehold.toml
 SIM := build/signoff/crehold.sim.function/spec/function/tt
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS := ota bias
+CELLS := ota bias phasegen
 SEQUENCER := build/seq/crehold_seq.vvp
 
 # keep pip and matplotlib out of HOME, which may be empty
@@ -23,7 +23,7 @@ $(PYTHON): requirements.txt
 	.venv/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	touch $(PYTHON)
 
-# draw the OTA and bias from their Magic scripts
+# build every drawn cell from its Magic script
 layout: $(CELLS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
@@ -31,6 +31,9 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	rm -f $@
 	cd build/layout && $(MAGIC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1 || (cat $*.log; exit 1)
 	test -s $@ || (cat build/layout/$*.log; exit 1)
+
+# the phase generator reads its driver cell's GDS and places it three times
+build/layout/phasegen.gds: build/layout/phasegen_driver.gds
 
 # compile the sequencer for ngspice's d_cosim
 # Without a time unit Icarus counts in seconds, and d_cosim never moves its outputs, so the
@@ -48,8 +51,10 @@ $(SEQUENCER): rtl/crehold_seq.sv
 sequencer: $(SEQUENCER)
 
 # picture each drawn cell
+# The phase generator's many small devices make a large picture at the usual width.
+WIDTH_phasegen := 600
 layout-plots: layout
-	$(foreach cell,$(CELLS),$(PYTHON_EXE) doc/plots/layout.py build/layout/$(cell).gds doc/plots/$(cell)_layout.png &&) true
+	$(foreach cell,$(CELLS),$(PYTHON_EXE) doc/plots/layout.py build/layout/$(cell).gds doc/plots/$(cell)_layout.png $(WIDTH_$(cell)) &&) true
 
 # run the function bench at tt and plot it
 sim: $(PYTHON) layout $(SEQUENCER)

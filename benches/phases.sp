@@ -1,6 +1,10 @@
 * Phase generator bench
 .option num_threads=1
 
+* the bias and the switch loads, for configurations that do not list them
+.include spice/bias.spice
+.include spice/bootsw.spice
+
 * ramp the supply with clk low
 vdd vdd 0 pwl(0 0 100n {vdd})
 vss vss 0 0

@@ -141,3 +141,116 @@ proc pin {name layer x1 y1 x2 y2} {
     label $name c $layer
     port make
 }
+
+# ---- logic rows and their channels
+# A row's devices face a channel with their gate contacts. Every terminal that is not a
+# supply runs to its net's metal3 track in that channel: source and drain on a metal2
+# lane from the stripe, a gate on a metal1 bar from its contact with the via at its lane.
+
+# via1 with the wider enclosure along the stripe
+# Stripes of a 0.15 um device are 0.44 um apart, too close for the kit's sideways enclosure.
+proc via1v {x y} {
+    box [expr {$x - 0.13}]um [expr {$y - 0.13}]um [expr {$x + 0.13}]um [expr {$y + 0.13}]um
+    paint via1
+    box grow n 0.05um
+    box grow s 0.05um
+    paint m1
+    paint m2
+}
+
+# supply rail: a 0.48 um metal1 strap over a tap line
+# The tap stops 0.3 um short of the strap's ends, so the straps of abutting cells join
+# while each tap stays inside its own cell's well.
+proc rail {kind x1 x2 y} {
+    tapline $kind [expr {$x1 + 0.3}] $y [expr {$x2 - 0.3}] $y
+    rect m1 $x1 [expr {$y - 0.24}] $x2 [expr {$y + 0.24}]
+}
+
+# place a row of transistors along a channel edge and tie their supply stripes
+# side is 1 for a channel above the row and -1 below. Each device is
+# {name x w l gate left right lane}, lane being the gate via's offset from x.
+proc logic_row {channel kind edge side rail devices} {
+    set contacts [expr {$side > 0 ? {topc 1 botc 0} : {topc 0 botc 1}}]
+    foreach entry $devices {
+        lassign $entry name x w l gate left right lane
+        set centre [expr {$edge - $side * $w / 2.0}]
+        device sky130_fd_pr__${kind}fet_01v8 $name $x $centre w $w l $l nf 1 guard 0 {*}$contacts
+
+        # record the gate and the stripes' channel ends
+        dict lappend ::terminals($channel) $gate [list gate $x [expr {$x + $lane}] $edge $side]
+        set half [expr {($l + 0.29) / 2.0}]
+        foreach net [list $left $right] stripe [list [expr {$x - $half}] [expr {$x + $half}]] {
+            if {$net in {vdd vss}} {
+                set far [expr {$edge - $side * $w}]
+                rect m1 [expr {$stripe - 0.115}] [expr {min($far, $rail)}] \
+                    [expr {$stripe + 0.115}] [expr {max($far, $rail)}]
+            } else {
+                set end [expr {$edge - $side * 0.18}]
+                dict lappend ::terminals($channel) $net [list stripe $stripe $end]
+            }
+        }
+    }
+}
+
+# wire every terminal of a net in a channel to its track at y
+# extra lists more x positions that the track must reach (risers, pins, cell ports).
+proc track {channel net y {extra {}}} {
+    set xs $extra
+    foreach terminal [dict get $::terminals($channel) $net] {
+        lassign $terminal type x start edge side
+        set lane $start
+        if {$type eq "stripe"} {
+            via1v $x $start
+            rect m2 [expr {$x - 0.13}] [expr {min($start, $y)}] [expr {$x + 0.13}] [expr {max($start, $y)}]
+            via2 $x $y
+            lappend xs $x
+        } else {
+            # the bar starts on the contact's own metal1, which lies 0.205 to 0.39 um off the edge
+            set contact [expr {$edge + $side * 0.205}]
+            rect m1 [expr {$x - 0.115}] [expr {min($contact, $y)}] [expr {$x + 0.115}] [expr {max($contact, $y)}]
+            rect m1 [expr {min($x, $lane)}] [expr {$y - 0.115}] [expr {max($x, $lane)}] [expr {$y + 0.115}]
+            via1v $lane $y
+            via2 $lane $y
+            lappend xs $lane
+        }
+    }
+
+    # a lone via needs the track's length for the metal3 area
+    set left [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+    set right [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+    if {$right - $left < 1.0} {set right [expr {$left + 1.0}]}
+    rect m3 $left [expr {$y - 0.2}] $right [expr {$y + 0.2}]
+}
+
+# metal4 riser from a track, to another track or onto a MIM's top plate
+proc riser {x y1 y2 {plate 0}} {
+    foreach y [expr {$plate ? [list $y1] : [list $y1 $y2]}] {
+        via3 $x $y
+        rect m3 [expr {$x - 0.21}] [expr {$y - 0.2}] [expr {$x + 0.21}] [expr {$y + 0.2}]
+    }
+    rect m4 [expr {$x - 0.2}] [expr {min($y1, $y2) - 0.2}] [expr {$x + 0.2}] [expr {max($y1, $y2) + 0.2}]
+}
+
+# place an instance of a drawn cell with the cell's origin on a point
+proc place {child name x y} {
+    load $child
+    select top cell
+    lassign [box values] left bottom right top
+    load $::cell
+    box [expr {$x + [magic::i2u $left]}]um [expr {$y + [magic::i2u $bottom]}]um \
+        [expr {$x + [magic::i2u $right]}]um [expr {$y + [magic::i2u $top]}]um
+    select cell [getcell $child]
+    identify $name
+    select clear
+}
+
+# join the stripes of a net that share one x, a column's drains, by a metal2 lane alone
+proc column {channel net} {
+    set ys {}
+    foreach terminal [dict get $::terminals($channel) $net] {
+        lassign $terminal type x start
+        via1v $x $start
+        lappend ys $start
+    }
+    rect m2 [expr {$x - 0.13}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.13}] [tcl::mathfunc::max {*}$ys]
+}

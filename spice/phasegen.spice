@@ -26,10 +26,6 @@ xmop out mb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58
 xmon out mb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xmobp outb m vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xmobn outb m vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
-
-* wire estimates
-cwm m vss 2f
-cwmb mb vss 2f
 .ends phasegen_driver
 
 .subckt phasegen clk hold_req pd p1e p1eb p1 p1b p2 p2b diode vcm pbias vdd vss
@@ -101,8 +97,11 @@ xmpcopy nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8
 xmndiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmtail ctail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * a 4/1 um pair and 2/1 um loads keep the comparator's offset near 10 mV, 1 ns of ramp, at 3 sigma
-xmc1 c1 delay ctail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmc2 c2 vcm ctail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Each side is two 2/1 um fingers, drawn interleaved with the other side's about one centre.
+xmc1a c1 delay ctail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmc1b c1 delay ctail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmc2a c2 vcm ctail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmc2b c2 vcm ctail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmcl1 c1 c1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmcl2 c2 c1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -143,27 +142,4 @@ xcg2n g2_n vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xm2n1 g2 acq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm2n2 g2 p1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdrv2 g2 p2 p2b vdd vss phasegen_driver
-
-* wire estimates
-cwhold hold_b vss 2f
-cwholdp hold_p vss 1f
-cwtrk trk_b vss 4f
-cwtrkn trk_n vss 1f
-cwpbias pbias vss 2f
-cwsource source vss 1f
-cwcharge charge vss 1f
-cwnbias nbias vss 1f
-cwctail ctail vss 1f
-cwc1 c1 vss 1f
-cwc2 c2 vss 1f
-cwdelay delay vss 2f
-cwdelayb delay_b vss 2f
-cwdone reset_done vss 2f
-cwacqb acq_b vss 3f
-cwacqn acq_n vss 1f
-cwacq acq vss 2f
-cwg1 g1 vss 2f
-cwg1n g1_n vss 1f
-cwg2 g2 vss 2f
-cwg2n g2_n vss 1f
 .ends phasegen
