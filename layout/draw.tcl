@@ -168,7 +168,7 @@ proc rail {kind x1 x2 y} {
 
 # place a row of transistors along a channel edge and tie their supply stripes
 # side is 1 for a channel above the row and -1 below. Each device is
-# {name x w l gate left right lane}, lane being the gate via's offset from x.
+# {name x w l gate left right lane}, lane being the offset from x of the gate's bar.
 proc logic_row {channel kind edge side rail devices} {
     set contacts [expr {$side > 0 ? {topc 1 botc 0} : {topc 0 botc 1}}]
     foreach entry $devices {
@@ -205,10 +205,13 @@ proc track {channel net y {extra {}}} {
             via2 $x $y
             lappend xs $x
         } else {
-            # the bar starts on the contact's own metal1, which lies 0.205 to 0.39 um off the edge
-            set contact [expr {$edge + $side * 0.205}]
-            rect m1 [expr {$x - 0.115}] [expr {min($contact, $y)}] [expr {$x + 0.115}] [expr {max($contact, $y)}]
-            rect m1 [expr {min($x, $lane)}] [expr {$y - 0.115}] [expr {max($x, $lane)}] [expr {$y + 0.115}]
+            # jog over the contact's own metal1, 0.16 to 0.435 um off the edge, then run up the lane
+            # A bar straight up from the contact would overlap the drain's lane beside it.
+            set near [expr {$edge + $side * 0.16}]
+            set far [expr {$edge + $side * 0.435}]
+            rect m1 [expr {min($x, $lane) - 0.115}] [expr {min($near, $far)}] \
+                [expr {max($x, $lane) + 0.115}] [expr {max($near, $far)}]
+            rect m1 [expr {$lane - 0.115}] [expr {min($near, $y)}] [expr {$lane + 0.115}] [expr {max($near, $y)}]
             via1v $lane $y
             via2 $lane $y
             lappend xs $lane

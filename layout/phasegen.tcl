@@ -18,26 +18,26 @@ logic_row logic n 0 1 -2.6 {
     {mhn2 2.32 0.42 0.15 pd vss hold_b -0.66}
     {mtn1 3.64 2 0.15 clk trk_n trk_b -0.66}
     {mtn2 4.96 2 0.15 hold_b vss trk_n -0.22}
-    {man2 15.1 0.84 0.15 p1e vss acq_n -0.22}
-    {man1 16.6 0.42 1 reset_done acq_n acq_b -0.22}
-    {min 18.1 0.42 0.15 acq_b vss acq -0.22}
-    {m1n1 19.42 0.42 0.15 acq_b vss g1 -0.22}
-    {m1n2 20.74 0.42 0.15 p2 vss g1 -0.66}
-    {m2n1 30.9 0.42 0.15 acq vss g2 -0.22}
-    {m2n2 32.22 0.42 0.15 p1 vss g2 -0.66}
+    {man2 15.3 0.84 0.15 p1e vss acq_n -0.22}
+    {man1 16.8 0.42 1 reset_done acq_n acq_b -0.22}
+    {min 18.3 0.42 0.15 acq_b vss acq -0.22}
+    {m1n1 19.62 0.42 0.15 acq_b vss g1 -0.22}
+    {m1n2 20.94 0.42 0.15 p2 vss g1 -0.66}
+    {m2n1 31.1 0.42 0.15 acq vss g2 -0.22}
+    {m2n2 32.42 0.42 0.15 p1 vss g2 -0.66}
 }
 logic_row logic p 6.6 -1 9.2 {
     {mhp1 1.0 0.84 0.15 hold_req vdd hold_p -0.22}
     {mhp2 2.32 0.84 0.15 pd hold_p hold_b -0.66}
     {mtp1 3.64 2 0.15 clk vdd trk_b -0.66}
     {mtp2 4.96 2 0.15 hold_b vdd trk_b -0.22}
-    {map1 15.1 0.84 0.15 p1e vdd acq_b -0.22}
-    {map2 16.6 0.84 0.15 reset_done vdd acq_b -0.22}
-    {mip 18.1 0.84 0.15 acq_b vdd acq -0.22}
-    {m1p1 19.42 2 0.15 acq_b vdd g1_n -0.22}
-    {m1p2 20.74 1 0.15 p2 g1_n g1 -0.66}
-    {m2p1 30.9 2 0.15 acq vdd g2_n -0.22}
-    {m2p2 32.22 1 0.15 p1 g2_n g2 -0.66}
+    {map1 15.3 0.84 0.15 p1e vdd acq_b -0.22}
+    {map2 16.8 0.84 0.15 reset_done vdd acq_b -0.22}
+    {mip 18.3 0.84 0.15 acq_b vdd acq -0.22}
+    {m1p1 19.62 2 0.15 acq_b vdd g1_n -0.22}
+    {m1p2 20.94 1 0.15 p2 g1_n g1 -0.66}
+    {m2p1 31.1 2 0.15 acq vdd g2_n -0.22}
+    {m2p2 32.42 1 0.15 p1 g2_n g2 -0.66}
 }
 
 # drivers for p1e, p1 and p2
@@ -53,7 +53,7 @@ foreach {left right} {0 5.5 14.8 21.3 30.6 32.7} {
 
 # logic tracks
 track logic trk_n [level 0 0] {4.0}
-track logic acq_n [level 0 0] {15.6}
+track logic acq_n [level 0 0] {15.8}
 track logic hold_b [level 0 2]
 track logic acq_b [level 0 2]
 track logic trk_b [level 0 1] {4.6 5.5}
@@ -61,18 +61,18 @@ track logic reset_done [level 0 3] {16.0}
 track logic g1 [level 0 1] {21.3}
 track logic g2 [level 0 1] {32.7}
 track logic hold_p [level 0 3]
-track logic g1_n [level 0 3] {21.1}
-track logic g2_n [level 0 3] {31.56}
+track logic g1_n [level 0 3] {21.2}
+track logic g2_n [level 0 3] {31.76}
 track logic clk [level 0 1] {0}
-track logic p1e [level 0 4] {2.6 14.24}
-track logic p1 [level 0 4] {28.72}
+track logic p1e [level 0 6] {2.6 6.72}
+track logic p1 [level 0 4] {30.255}
 track logic pd [level 0 5] {0}
 track logic acq [level 0 5]
 track logic hold_req [level 0 6] {0}
-track logic p2 [level 0 6] {40.12}
+track logic p2 [level 0 6] {41.655}
 
 # phases fed back from the drivers' outputs, over the output pfets' drains
-foreach {x k} {14.24 4 28.72 4 40.12 6} {
+foreach {x k} {6.72 6 30.255 4 41.655 6} {
     rect m2 [expr {$x - 0.13}] 3.3 [expr {$x + 0.13}] [level 0 $k]
     via2 $x [level 0 $k]
 }
@@ -122,7 +122,7 @@ track delay vcm [level 13.8 6] {42.0}
 track delay reset_done [level 13.8 7] {16.0}
 
 # nets between the bands
-riser 2.6 [level 0 4] [level 13.8 2]
+riser 2.6 [level 0 6] [level 13.8 2]
 riser 4.6 [level 0 1] [level 13.8 2]
 riser 16.0 [level 0 3] [level 13.8 7]
 
@@ -156,33 +156,34 @@ stack 39.5 23.8 3
 rect m3 39.25 23.8 39.75 24.7
 
 # series-node MIMs under their stacks
-# Each plate keeps 1.34 um from the next MIM's metal3, and p1e and p1eb pass outside them.
-# g1_n's riser reaches its plate sideways under xdrv1.
+# Each plate keeps 1.34 um from the next MIM's metal3, and the phase outputs pass between
+# them. The g1_n and g2_n MIMs sit under their drivers, reached by metal4 jogs.
 foreach {name x node y} {
-    ctrkn 3.45 4.0 0 cacqn 17.6 15.6 0 cg1n 24.6 21.1 3 cg2n 33.3 31.56 3
+    ctrkn 3.45 4.0 0 cacqn 17.6 15.8 0 cg1n 26.2 21.2 3 cg2n 37.5 31.76 3
 } {
     device sky130_fd_pr__cap_mim_m3_1 $name $x -5.4 w 4 l 4
     riser $node [level 0 $y] -4.5 1
 }
-rect m4 21.1 -4.7 22.5 -4.3
+rect m4 21.2 -4.7 24.0 -4.3
+rect m4 31.76 -4.7 35.5 -4.3
 
 # bottom plates up to the vss rail
-foreach x {1.5 18.8 25.5 35.0} {
+foreach x {1.5 18.8 27.0 38.0} {
     stack $x -2.6 3
     rect m3 [expr {$x - 0.25}] -3.3 [expr {$x + 0.25}] -2.6
 }
 
-# join the two vss rails, in metal2 at the left and metal4 at the right
-# metal3 at the left rail would sit too close to the trk_n MIM's bottom plate.
+# join the two vss rails, in metal2 at the left and metal4 between two MIMs
+# Metal3 at the logic band's rail must stay 1.2 um from every MIM's bottom plate.
 via1v 0.25 -2.6
 via1v 0.25 23.8
 rect m2 0.12 -2.6 0.38 23.8
-stack 40.78 -2.6 4
-stack 40.78 23.8 4
-rect m4 40.58 -2.8 40.98 24.0
+stack 10.5 -2.6 4
+stack 10.5 23.8 4
+rect m4 10.3 -2.8 10.7 24.0
 
 # ---- ports
-foreach {name x} {p1eb 12.92 p1e 14.24 p1 28.72 p1b 30.04 p2 40.12 p2b 41.44} {
+foreach {name x} {p1eb 14.455 p1e 6.72 p1 30.255 p1b 22.52 p2 41.655 p2b 33.92} {
     rect m2 [expr {$x - 0.13}] -7.8 [expr {$x + 0.13}] -0.2
     pin $name m2 [expr {$x - 0.13}] -7.8 [expr {$x + 0.13}] -7.3
 }
