@@ -20,7 +20,8 @@ xmkp2 m mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps
 xmkn2 m mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * output stages
-* Sized for the real load, one bootsw input and 20 fF of wire, with edges near 0.35 ns at ss_cold.
+* Sized for the real load, one bootsw input and 20 fF of wire, with edges near 0.45 ns at ss_cold
+* on the drawn cell.
 * Larger stages on this light load drove the outputs past the rails and overstressed oxides at ff_hot.
 xmop out mb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xmon out mb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
@@ -83,7 +84,8 @@ xmpstop charge reset_done source vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.
 * reference chain takes about a microsecond, and the falling pbias coupled the floating node
 * 0.3 V below vss through the mirror device, 2.10 V across it at tt.
 xmppark source p1e vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 6.4 um of MIM gives 95 to 127 ns over the corners and crossings, 90 to 132 ns with mismatch
+* 6.4 um of MIM gives 102 to 135 ns over the corners on the drawn cell, whose wiring puts about
+* 13 fF more on the ramp.
 xcd delay vss sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
 
 * empty the delay in hold
@@ -125,7 +127,8 @@ xmip acq acq_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=
 xmin acq acq_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * p1 after p2 has fallen
-* 1 um pfets on the sensed phase set the gaps near 0.4 ns at ff_hot and 0.8 to 1.3 ns at ss_cold
+* 1 um pfets on the sensed phase set the gaps to 0.5 to 0.7 ns at ff_hot and 1.2 to 1.5 ns at ss_cold
+* on the drawn cell
 xm1p1 g1_n acq_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm1p2 g1 p2 g1_n vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * hold the series node, as on trk_n
