@@ -6,6 +6,8 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 from . import blocks as decks
 from . import equations, held
 from .blocks import ROOT, BlockError
@@ -164,6 +166,11 @@ def report(figures, coupling, blocks):
     crossover, margin = equations.crossover_and_margin(amplifier, blocks.beta)
     print(f"model: hold loop {crossover / 1e6:.2f} MHz at {margin:.1f} deg with an excess pole at "
           f"{amplifier.excess_pole / 2e6 / math.pi:.0f} MHz")
+    pmos = equations.transconductance_ratio(amplifier.pmos_current, amplifier.pmos_gate)
+    nmos = equations.transconductance_ratio(amplifier.nmos_current, amplifier.nmos_gate)
+    print(f"model: mirror transconductance at 0.25 and 1.75 times the quiescent current, from the transfer deck: "
+          f"PMOS {np.interp(0.25, *pmos):.2f} and {np.interp(1.75, *pmos):.2f}, "
+          f"NMOS {np.interp(0.25, *nmos):.2f} and {np.interp(1.75, *nmos):.2f} of its value at balance")
     print(f"model: slew rate {held.slew_rate(blocks, LEVELS[-1]) * 1e-6:.2f} V/us up, "
           f"{held.slew_rate(blocks, LEVELS[0]) * 1e-6:.2f} V/us down, into {blocks.hold_load * 1e12:.2f} pF")
 

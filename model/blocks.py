@@ -99,8 +99,12 @@ def figures(text, expected, source):
     return {name: found[name] for name in expected}
 
 
-def two_columns(path, kind, least):
-    """The two columns of an ngspice wrdata file, checked for shape and numbers."""
+def wrdata_columns(path, kind, least, vectors=1):
+    """The sweep and each vector of an ngspice wrdata file, checked for shape and numbers.
+
+    wrdata writes the sweep again before each vector, so every other column must agree.
+    """
+    width = 2 * vectors
     try:
         rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
     except OSError as error:
@@ -108,26 +112,34 @@ def two_columns(path, kind, least):
     try:
         table = np.array(rows, dtype=float)
     except ValueError:
-        raise BlockError(f"{kind} file {path} holds a line that is not two numbers")
-    if table.ndim != 2 or table.shape[1] != 2 or len(table) < least or not np.all(np.isfinite(table)):
-        raise BlockError(f"{kind} file {path} does not hold {least} or more rows of two numbers")
-    return table[:, 0], table[:, 1]
+        raise BlockError(f"{kind} file {path} holds a line that is not {width} numbers")
+    if table.ndim != 2 or table.shape[1] != width or len(table) < least or not np.all(np.isfinite(table)):
+        raise BlockError(f"{kind} file {path} does not hold {least} or more rows of {width} numbers")
+    if not np.all(table[:, 0::2] == table[:, :1]):
+        raise BlockError(f"{kind} file {path} does not repeat the same sweep before each vector")
+    return (table[:, 0], *(table[:, 2 * index + 1] for index in range(vectors)))
 
 
 def noise_density(path):
     """Frequency and input-referred density from the OTA deck's wrdata file."""
-    frequency, density = two_columns(path, "noise", 20)
+    frequency, density = wrdata_columns(path, "noise", 20)
     if not (np.all(np.diff(frequency) > 0) and np.all(density > 0)):
         raise BlockError(f"noise file {path} holds a frequency out of order or a density that is not positive")
     return frequency, density
 
 
 def transfer_curve(path):
-    """inn and the OTA's output current from the transfer deck's wrdata file, current falling with inn."""
-    voltage, current = two_columns(path, "transfer", 20)
+    """inn, the OTA's output current and the PMOS (inp side) and NMOS diodes' gates from the transfer deck.
+
+    The current falls as inn rises, and both gates rise: the inp side's PMOS diode turns off
+    and the NMOS diode takes the inn side's current.
+    """
+    voltage, current, pmos_gate, nmos_gate = wrdata_columns(path, "transfer", 20, 3)
     if not (np.all(np.diff(voltage) > 0) and current[0] > 0 > current[-1]):
         raise BlockError(f"transfer file {path} does not run from sourcing to sinking as inn rises")
-    return voltage, current
+    if not (pmos_gate[-1] > pmos_gate[0] and nmos_gate[-1] > nmos_gate[0]):
+        raise BlockError(f"transfer file {path} does not hold the PMOS and NMOS diodes' gates, rising with inn")
+    return voltage, current, pmos_gate, nmos_gate
 
 
 # netlist figures

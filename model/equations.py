@@ -39,7 +39,9 @@ class Amplifier:
     The input pair's current, read from the OTA's DC output current against its input,
     reaches vout through the mirrors: half directly through the PMOS mirror pole, half through
     the PMOS and then the NMOS mirror pole. An excess pole stands for the loop's other phase lag.
-    vout carries its fast load in parallel with Cc in series with Rz.
+    vout carries its fast load in parallel with Cc in series with Rz. The gate voltages of the
+    PMOS diode on the inp side and of the NMOS diode, along the same sweep, give each mirror's
+    transconductance against its current.
     """
     input_voltage: np.ndarray
     output_current: np.ndarray
@@ -49,6 +51,8 @@ class Amplifier:
     fast_load: float
     compensation: float
     zero: float
+    pmos_gate: np.ndarray
+    nmos_gate: np.ndarray
 
     @property
     def resistance(self):
@@ -65,10 +69,41 @@ class Amplifier:
         return float(np.interp(0.0, -self.output_current, self.input_voltage))
 
     @property
+    def pmos_current(self):
+        """Current of the inp side's PMOS mirror along the sweep, over its quiescent current."""
+        return 1 + self.output_current / (2 * self.quiescent)
+
+    @property
+    def nmos_current(self):
+        """Current of the NMOS mirror along the sweep, over its quiescent current."""
+        return 1 - self.output_current / (2 * self.quiescent)
+
+    @property
     def transconductance(self):
         step = 1e-3
         return float(np.interp(self.balance - step, self.input_voltage, self.output_current)
                      - np.interp(self.balance + step, self.input_voltage, self.output_current)) / (2 * step)
+
+
+def transconductance_ratio(current, gate, step=0.01):
+    """A diode's transconductance against its own at its quiescent current, on a grid of currents.
+
+    current is the diode's current over its quiescent current along a sweep and gate its gate
+    voltage there, either rising or falling with the current. Returns (grid, ratio).
+    """
+    order = np.argsort(current)
+    current, gate = np.asarray(current, dtype=float)[order], np.asarray(gate, dtype=float)[order]
+
+    # Below 2 % of the quiescent current the sweep's currents carry the mirrors' mismatch, so
+    # the grid starts there.
+    grid = np.arange(max(current[0], 0.02), current[-1], step)
+    if grid.size < 3 or not grid[0] < 1 < grid[-1]:
+        raise ValueError("the sweep does not take the diode through its quiescent current")
+    slope = np.abs(np.gradient(np.interp(grid, current, gate), grid))
+    if not np.all(slope > 0):
+        raise ValueError("the diode's gate voltage does not move with its current along the sweep")
+    conductance = 1 / slope
+    return grid, conductance / np.interp(1.0, grid, conductance)
 
 
 def loop_gain(frequency, amplifier, beta):
@@ -114,22 +149,23 @@ def hold_settling(t, step, amplifier, beta, resolution=0.05e-9):
 
     The pair's current saturates at the tail-limited current as the measured output current
     does, so vout slews into Cc and the load until the error is near SR/wc and then settles
-    on the mirrors and the Rz zero. Integrated by fourth-order Runge-Kutta.
+    on the mirrors and the Rz zero. Each mirror's pole is its diode's transconductance over
+    the node's capacitance, so it moves with the transconductance at the present current.
+    Integrated by fourth-order Runge-Kutta.
     """
     quiescent = amplifier.quiescent
+    pmos = transconductance_ratio(amplifier.pmos_current, amplifier.pmos_gate)
+    nmos = transconductance_ratio(amplifier.nmos_current, amplifier.nmos_gate)
 
-    def mirror_pole(pole, deviation):
-        # A mirror's pole follows its diode's transconductance, which follows the diode's
-        # current as in weak inversion. A side that the pair turns off recovers slowly, from
-        # a floor of 5 % of its current.
-        return pole * max(1 + deviation / quiescent, 0.05)
+    def mirror_pole(pole, ratio, deviation):
+        return pole * np.interp(1 + deviation / quiescent, *ratio)
 
     t = np.asarray(t, dtype=float)
     horizon = max(float(np.max(t)), 0.0)
     balance = amplifier.balance
 
     # keep the step inside Runge-Kutta's stable range for the fastest rate of the loop
-    fastest = max(amplifier.excess_pole, 2 * amplifier.pmos_pole, 2 * amplifier.nmos_pole,
+    fastest = max(amplifier.excess_pole, pmos[1].max() * amplifier.pmos_pole, nmos[1].max() * amplifier.nmos_pole,
                   amplifier.zero * (1 + amplifier.compensation / amplifier.fast_load),
                   amplifier.transconductance * beta / amplifier.fast_load)
     resolution = min(resolution, 1 / fastest)
@@ -145,9 +181,9 @@ def hold_settling(t, step, amplifier, beta, resolution=0.05e-9):
         branch = (error - held) / amplifier.resistance
         return np.array([
             amplifier.excess_pole * (pair_target - pair),
-            mirror_pole(amplifier.pmos_pole, direct) * (pair / 2 - direct),
-            mirror_pole(amplifier.pmos_pole, through) * (-pair / 2 - through),
-            mirror_pole(amplifier.nmos_pole, sink) * (through - sink),
+            mirror_pole(amplifier.pmos_pole, pmos, direct) * (pair / 2 - direct),
+            mirror_pole(amplifier.pmos_pole, pmos, through) * (-pair / 2 - through),
+            mirror_pole(amplifier.nmos_pole, nmos, sink) * (through - sink),
             (direct - sink - branch) / amplifier.fast_load,
             branch / amplifier.compensation,
         ])

@@ -78,9 +78,10 @@ def amplifier(blocks, level):
     """The OTA in the hold loop at the output level nearest to level."""
     index = int(np.argmin(np.abs(np.array(LEVELS) - level)))
     if index not in blocks.amplifiers:
-        voltage, current = blocks.transfers[index]
+        voltage, current, pmos_gate, nmos_gate = blocks.transfers[index]
         draft = equations.Amplifier(voltage, current, blocks.pmos_pole, blocks.nmos_pole, math.inf,
-                                    blocks.hold_load - blocks.compensation, blocks.compensation, blocks.zero)
+                                    blocks.hold_load - blocks.compensation, blocks.compensation, blocks.zero,
+                                    pmos_gate, nmos_gate)
         excess = equations.excess_pole(draft, blocks.beta, blocks.hold_margins[index])
         blocks.amplifiers[index] = replace(draft, excess_pole=excess)
     return blocks.amplifiers[index]

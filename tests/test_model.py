@@ -16,11 +16,19 @@ FAST = 2 * math.pi * 5e9
 
 # amplifiers with a known response
 
+def exponential_gates(current):
+    """Gates of PMOS and NMOS diodes in weak inversion (35 mV a factor of e) carrying this output current."""
+    quiescent = (current[0] - current[-1]) / 4
+    pmos = np.maximum(1 + current / (2 * quiescent), 1e-6)
+    nmos = np.maximum(1 - current / (2 * quiescent), 1e-6)
+    return 1.0 - 0.035 * np.log(pmos), 0.8 + 0.035 * np.log(nmos)
+
+
 def single_pole(fast_load=2e-12, limit=1.0, gain=1e-4):
     """An amplifier of one pole: a linear output current up to limit, mirrors and Cc out of the way."""
     voltage = np.linspace(VCM - 1.0, VCM + 1.0, 2001)
     current = np.clip(-gain * (voltage - VCM), -limit, limit)
-    return equations.Amplifier(voltage, current, FAST, FAST, FAST, fast_load, 1e-18, FAST)
+    return equations.Amplifier(voltage, current, FAST, FAST, FAST, fast_load, 1e-18, FAST, *exponential_gates(current))
 
 
 def known_blocks(sources=(140e-6,) * 3, sinks=(140e-6,) * 3):
@@ -29,7 +37,7 @@ def known_blocks(sources=(140e-6,) * 3, sinks=(140e-6,) * 3):
     for source, sink in zip(sources, sinks):
         voltage = np.linspace(VCM - 1.0, VCM + 1.0, 4001)
         current = np.clip(-1e-3 * (voltage - VCM), -sink, source)
-        transfers.append((voltage, current))
+        transfers.append((voltage, current, *exponential_gates(current)))
     return held.Blocks(
         temperature=27.0, cs=2e-12, cx=0.2e-12, cxv=0.0, load=20e-12, gains_db=(60.0, 60.0, 60.0),
         sources=sources, sinks=sinks, hold_crossovers=(9e6,) * 3, hold_margins=(75.0,) * 3,
@@ -120,9 +128,42 @@ def test_excess_pole_sets_the_margin():
 def test_balance_and_transconductance_of_the_transfer():
     voltage = np.linspace(0.5, 1.3, 801)
     current = -2e-3 * (voltage - 0.91)
-    amplifier = equations.Amplifier(voltage, current, FAST, FAST, FAST, 2e-12, 1e-18, FAST)
+    amplifier = equations.Amplifier(voltage, current, FAST, FAST, FAST, 2e-12, 1e-18, FAST, *exponential_gates(current))
     assert amplifier.balance == pytest.approx(0.91, abs=1e-6)
     assert amplifier.transconductance == pytest.approx(2e-3, rel=1e-6)
+
+
+# mirrors at large signal
+
+def test_mirror_currents_along_the_transfer():
+    amplifier = single_pole(limit=20e-6)
+    # sourcing, the inp side's PMOS diode carries twice its quiescent current and the NMOS none
+    assert amplifier.quiescent == pytest.approx(10e-6)
+    assert amplifier.pmos_current[[0, 1000, -1]] == pytest.approx([2.0, 1.0, 0.0], abs=1e-9)
+    assert amplifier.nmos_current[[0, 1000, -1]] == pytest.approx([0.0, 1.0, 2.0], abs=1e-9)
+
+
+def test_transconductance_of_a_square_law_diode():
+    # I = ((V - 0.5)/0.2)^2 of its quiescent current, so gm follows the square root of I
+    gate = np.linspace(0.5, 0.84, 341)
+    current = ((gate - 0.5) / 0.2) ** 2
+    grid, ratio = equations.transconductance_ratio(current, gate)
+    assert np.interp([0.25, 1.0, 2.25], grid, ratio) == pytest.approx([0.5, 1.0, 1.5], rel=1e-2)
+
+
+def test_transconductance_of_a_pmos_diode_in_weak_inversion():
+    # the gate falls as the current rises, and gm follows I
+    current = np.linspace(0.0, 2.0, 201)
+    gate = 1.0 - 0.035 * np.log(np.maximum(current, 1e-6))
+    grid, ratio = equations.transconductance_ratio(current, gate)
+    assert np.interp([0.1, 0.5, 1.8], grid, ratio) == pytest.approx([0.1, 0.5, 1.8], rel=2e-2)
+
+
+def test_transconductance_needs_the_quiescent_current_and_a_moving_gate():
+    with pytest.raises(ValueError):
+        equations.transconductance_ratio(np.linspace(0.0, 0.8, 81), np.linspace(0.9, 0.7, 81))
+    with pytest.raises(ValueError):
+        equations.transconductance_ratio(np.linspace(0.0, 2.0, 201), np.full(201, 0.8))
 
 
 # gain
@@ -277,11 +318,13 @@ def test_noise_density_of_a_bad_file_fails(case):
 
 
 def test_transfer_curve_of_a_good_file():
-    voltage, current = blocks.transfer_curve(CASES / "transfer_good.txt")
-    assert current[0] > 0 > current[-1]
+    voltage, current, pmos_gate, nmos_gate = blocks.transfer_curve(CASES / "transfer_good.txt")
+    assert len(voltage) == 71 and current[0] > 0 > current[-1]
+    assert pmos_gate[0] == pytest.approx(0.727701017) and nmos_gate[-1] == pytest.approx(0.935203579)
 
 
-@pytest.mark.parametrize("case", ["transfer_reversed.txt", "noise_short.txt", "none.txt"])
+@pytest.mark.parametrize("case", ["transfer_reversed.txt", "transfer_without_gates.txt", "transfer_sweeps_differ.txt",
+                                  "noise_short.txt", "none.txt"])
 def test_transfer_curve_of_a_bad_file_fails(case):
     with pytest.raises(blocks.BlockError):
         blocks.transfer_curve(CASES / case)

@@ -18,13 +18,15 @@ xota inp inn out vbn vdd vss ota
 vforce out 0 0.9
 
 .control
-* output current against inn at each output level, written for the model
-* i(vforce) is the current that the OTA drives into vout.
+* output current and the mirror diodes' gates against inn at each output level, written for the model
+* i(vforce) is the current that the OTA drives into vout. n1 is the inp side's PMOS diode and
+* n3 the NMOS diode. Steps of 2 mV resolve each diode's transconductance where the pair
+* switches.
 foreach level 0.5 0.9 1.3
   alter vforce dc = $level
-  dc vminus 0.55 1.25 0.01
+  dc vminus 0.55 1.25 0.002
   let output_a = i(vforce)
-  wrdata ota_transfer_{$level}.txt output_a
+  wrdata ota_transfer_{$level}.txt output_a v(xota.n1) v(xota.n3)
 end
 let transfer_points = length(output_a)
 echo "transfer_points = $&transfer_points"
