@@ -18,7 +18,8 @@ CASES = ((0.5, 1.3), (1.3, 0.5))
 HOLD_TIMES = (100, 150, 229)
 
 RON = ["open_b_ff", "ron_05_ohm", "ron_09_ohm", "ron_13_ohm"]
-SWITCH = ["reset_ns", "acquire_ns", "sample_ns", "flip_ns", "window_fc", "x_move_mv"]
+SWITCH = ["reset_ns", "acquire_ns", "sample_ns", "flip_ns", "window_fc", "x_move_mv", "vout_flip_v", "cc_flip_v",
+          "b_flip_v"]
 BIAS = ["vbn_v", "tail_ua"]
 OTA = ([f"gain_{level}_db" for level in ("05", "09", "13")]
        + [f"{kind}_{level}_ua" for kind in ("source", "sink") for level in ("05", "09", "13")]
@@ -100,6 +101,8 @@ def read_blocks(folder, temperature, cases=CASES):
     figures["injected"] = {case: equations.injected_charge(switch["window_fc"] * 1e-15, figures["ron"]["open_b_ff"] * 1e-15,
                                                            switch["x_move_mv"] * 1e-3)
                            for case, switch in switches.items()}
+    figures["flips"] = {case: (switch["vout_flip_v"], switch["cc_flip_v"], switch["b_flip_v"])
+                        for case, switch in switches.items()}
     decks.read_log(folder / "transfer.log", TRANSFER)
 
     # check that .noise ran without KLU and that the poly resistors are noisy in it
@@ -127,6 +130,7 @@ def build(temperature, schematic, coupling, figures):
     levels = ("05", "09", "13")
     return Blocks(
         temperature=temperature, cs=cs, cx=cx, cxv=coupling["cxv"], load=ota["load_pf"] * 1e-12,
+        cb=schematic["cb_wire"] + 2 * ron["open_b_ff"] * 1e-15,
         gains_db=tuple(ota[f"gain_{level}_db"] for level in levels),
         sources=tuple(ota[f"source_{level}_ua"] * 1e-6 for level in levels),
         sinks=tuple(ota[f"sink_{level}_ua"] * 1e-6 for level in levels),
@@ -137,7 +141,7 @@ def build(temperature, schematic, coupling, figures):
         compensation=ota["cc_pf"] * 1e-12,
         track_crossover=ota["track_fc_mhz"] * 1e6, track_margin=ota["track_pm_deg"],
         acquire_delay=timing["acquire_ns"] * 1e-9, sample_delay=timing["sample_ns"] * 1e-9,
-        flip_delay=timing["flip_ns"] * 1e-9, injected=injected,
+        flip_delay=timing["flip_ns"] * 1e-9, injected=injected, flips=figures["flips"],
         noise_frequency=frequency, noise_density=density)
 
 
@@ -148,6 +152,10 @@ def report(figures, coupling, blocks):
           f"{ron['ron_13_ohm']:.0f} Ohm at 0.5, 0.9, 1.3 V, open capacitance {ron['open_b_ff']:.2f} fF")
     print(f"transistors, bootsw deck: S_rst leaves {injected[CASES[0]] * 1e15:.3f} fC on X for 1.3 V after 0.5 V, "
           f"{injected[CASES[1]] * 1e15:.3f} fC for 0.5 V after 1.3 V")
+    for (previous, level), (vout, compensation, plate) in figures["flips"].items():
+        print(f"transistors, bootsw deck: as S_flip closes on {level} V after {previous} V, vout is "
+              f"{1e3 * (vout - VCM):.2f} mV from vcm, Cc {1e3 * (compensation - VCM):.2f} mV, B {1e3 * (plate - level):.2f} mV "
+              f"from the sample")
     print(f"transistors, bootsw deck: acquire {timing['acquire_ns']:.1f} ns after the rising clock, "
           f"flip {timing['flip_ns']:.2f} ns after the falling clock")
     print(f"transistors, bias deck: vbn {bias['vbn_v']:.4f} V, tail {bias['tail_ua']:.1f} uA")

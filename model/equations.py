@@ -144,8 +144,20 @@ def excess_pole(amplifier, beta, margin_deg, iterations=60):
     return math.sqrt(low * high)
 
 
-def hold_settling(t, step, amplifier, beta, resolution=0.05e-9):
+def flip_start(vout, compensation, plate, final, plate_capacitance, fast_load):
+    """vout's and Cc's errors against the final vout just after S_flip closes.
+
+    vout, Cc's voltage and B (the plate) are taken just before. S_flip shares B's charge with
+    vout's fast load at once, while Cc, behind Rz, keeps its voltage. Returns (vout, Cc) errors.
+    """
+    shared = vout + (plate - vout) * plate_capacitance / fast_load
+    return shared - final, compensation - final
+
+
+def hold_settling(t, step, amplifier, beta, resolution=0.05e-9, compensation_step=None):
     """vout minus its final value, t seconds after the flip, for an error of step at the flip.
+
+    Cc's voltage starts compensation_step from its final value, or step when not given.
 
     The pair's current saturates at the tail-limited current as the measured output current
     does, so vout slews into Cc and the load until the error is near SR/wc and then settles
@@ -188,7 +200,7 @@ def hold_settling(t, step, amplifier, beta, resolution=0.05e-9):
             branch / amplifier.compensation,
         ])
 
-    state = np.array([0.0, 0.0, 0.0, 0.0, step, step])
+    state = np.array([0.0, 0.0, 0.0, 0.0, step, step if compensation_step is None else compensation_step])
     trace = np.empty(steps + 1)
     trace[0] = step
     for index in range(steps):
@@ -202,10 +214,10 @@ def hold_settling(t, step, amplifier, beta, resolution=0.05e-9):
     return np.where(t < 0, step, np.interp(t, grid, trace))
 
 
-def settling_time(step, amplifier, beta, bound, horizon=1e-6):
+def settling_time(step, amplifier, beta, bound, horizon=1e-6, compensation_step=None):
     """Last time within the horizon at which the hold settling error exceeds the bound."""
     t = np.arange(0, horizon, 0.1e-9)
-    outside = np.abs(hold_settling(t, step, amplifier, beta)) > bound
+    outside = np.abs(hold_settling(t, step, amplifier, beta, compensation_step=compensation_step)) > bound
     if outside[-1]:
         raise ValueError(f"the error is still above {bound:g} V after {horizon:g} s")
     return float(t[outside][-1]) if outside.any() else 0.0

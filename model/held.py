@@ -21,6 +21,7 @@ class Blocks:
     cx: float
     cxv: float
     load: float
+    cb: float
     gains_db: tuple
     sources: tuple
     sinks: tuple
@@ -37,6 +38,7 @@ class Blocks:
     sample_delay: float
     flip_delay: float
     injected: dict = field(default_factory=dict)
+    flips: dict = field(default_factory=dict)
     noise_frequency: np.ndarray = None
     noise_density: np.ndarray = None
     amplifiers: dict = field(default_factory=dict)
@@ -46,12 +48,33 @@ class Blocks:
         return equations.feedback_factor(self.cs, self.cx)
 
     @property
+    def plate_load(self):
+        """Capacitance of B in hold: Cs in series with X, and B's own."""
+        return self.cs * self.cx / (self.cs + self.cx) + self.cb
+
+    @property
     def hold_load(self):
-        """Capacitance that the output slews in hold: its own load and Cs in series with X."""
-        return self.load + self.cs * self.cx / (self.cs + self.cx)
+        """Capacitance that the output slews in hold: its own load and B's."""
+        return self.load + self.plate_load
 
     def at_level(self, values, level):
         return float(np.interp(level, LEVELS, values))
+
+    def flip(self, previous, level):
+        """vout, Cc's voltage and B just before S_flip closes, from the reset switch deck's cases.
+
+        Between cases each is interpolated on the present sample, B as its distance from it.
+        """
+        if (previous, level) in self.flips:
+            return self.flips[previous, level]
+        by_level = {case[1]: state for case, state in self.flips.items()}
+        if len(by_level) < 2 or len(by_level) != len(self.flips):
+            raise ValueError(f"the reset switch cases {sorted(self.flips)} give no flip at {level} V")
+        levels = sorted(by_level)
+        vout = np.interp(level, levels, [by_level[x][0] for x in levels])
+        compensation = np.interp(level, levels, [by_level[x][1] for x in levels])
+        plate = level + np.interp(level, levels, [by_level[x][2] - x for x in levels])
+        return float(vout), float(compensation), float(plate)
 
     def injection(self, previous, level):
         """Charge into X as S_rst opens, from the reset switch deck's cases.
@@ -87,9 +110,18 @@ def amplifier(blocks, level):
     return blocks.amplifiers[index]
 
 
-def settling(blocks, level, t):
+def flip_start(blocks, previous, level):
+    """vout's and Cc's errors against the final vout as S_flip closes."""
+    final = level + offset(blocks, previous, level) + gain_error(blocks, level)
+    vout, compensation, plate = blocks.flip(previous, level)
+    return equations.flip_start(vout, compensation, plate, final, blocks.plate_load, amplifier(blocks, level).fast_load)
+
+
+def settling(blocks, previous, level, t):
     """vout minus its final value, t seconds after the clock's falling edge."""
-    return equations.hold_settling(np.asarray(t) - blocks.flip_delay, VCM - level, amplifier(blocks, level), blocks.beta)
+    step, compensation_step = flip_start(blocks, previous, level)
+    return equations.hold_settling(np.asarray(t) - blocks.flip_delay, step, amplifier(blocks, level), blocks.beta,
+                                   compensation_step=compensation_step)
 
 
 def gain_error(blocks, level):
@@ -113,7 +145,7 @@ def pedestal(blocks):
 
 def held_error(blocks, previous, level, t):
     """Held output minus the input, t seconds after the clock's falling edge."""
-    return settling(blocks, level, t) + offset(blocks, previous, level) + gain_error(blocks, level)
+    return settling(blocks, previous, level, t) + offset(blocks, previous, level) + gain_error(blocks, level)
 
 
 def gain_error_pct(blocks):
@@ -125,8 +157,9 @@ def settling_time(blocks):
     """Time from the clock's falling edge until vout stays within 0.3 mV, 0.4 V steps up and down."""
     times = []
     for level in (LEVELS[0], LEVELS[-1]):
+        step, compensation_step = flip_start(blocks, VCM, level)
         times.append(blocks.flip_delay + equations.settling_time(
-            VCM - level, amplifier(blocks, level), blocks.beta, SETTLING_BOUND))
+            step, amplifier(blocks, level), blocks.beta, SETTLING_BOUND, compensation_step=compensation_step))
     return max(times)
 
 

@@ -39,11 +39,12 @@ def known_blocks(sources=(140e-6,) * 3, sinks=(140e-6,) * 3):
         current = np.clip(-1e-3 * (voltage - VCM), -sink, source)
         transfers.append((voltage, current, *exponential_gates(current)))
     return held.Blocks(
-        temperature=27.0, cs=2e-12, cx=0.2e-12, cxv=0.0, load=20e-12, gains_db=(60.0, 60.0, 60.0),
+        temperature=27.0, cs=2e-12, cx=0.2e-12, cxv=0.0, load=20e-12, cb=30e-15, gains_db=(60.0, 60.0, 60.0),
         sources=sources, sinks=sinks, hold_crossovers=(9e6,) * 3, hold_margins=(75.0,) * 3,
         transfers=tuple(transfers), pmos_pole=FAST, nmos_pole=FAST, zero=FAST, compensation=1e-18,
         track_crossover=9e6, track_margin=75.0, acquire_delay=100e-9, sample_delay=0.5e-9, flip_delay=1.5e-9,
-        injected={(0.5, 1.3): -8e-15, (1.3, 0.5): -7e-15})
+        injected={(0.5, 1.3): -8e-15, (1.3, 0.5): -7e-15},
+        flips={(0.5, 1.3): (VCM, VCM, 1.3), (1.3, 0.5): (VCM, VCM, 0.5)})
 
 
 # loops
@@ -93,6 +94,32 @@ def test_slewing_at_the_output_current_both_ways(step):
     error = equations.hold_settling(np.array([0.0, 5e-9, 10e-9]), step, amplifier, 0.9)
     assert error[0] == step
     assert error[1] - error[2] == pytest.approx(math.copysign(0.05, step), rel=1e-3)
+
+
+def test_flip_shares_b_with_the_fast_load_alone():
+    # 0.2 pF of B at 1.3 V meets 4 pF of fast load at 0.9 V: vout moves by 0.4 V/20, Cc stays
+    error, held_error = equations.flip_start(0.9, 0.899, 1.3, 1.304, 0.2e-12, 4e-12)
+    assert (error, held_error) == pytest.approx((0.92 - 1.304, 0.899 - 1.304), abs=1e-9)
+    error, held_error = equations.flip_start(0.9, 0.899, 0.5, 0.505, 0.2e-12, 4e-12)
+    assert (error, held_error) == pytest.approx((0.88 - 0.505, 0.899 - 0.505), abs=1e-9)
+
+
+def test_fast_load_shares_its_step_with_cc_through_rz():
+    # 10 mV on 2 pF against 8 pF at the final value, through 1 kOhm: 2 mV is left, with 1.6 ns
+    amplifier = replace(single_pole(gain=1e-9), compensation=8e-12, zero=1 / (1e3 * 8e-12))
+    error = equations.hold_settling(np.array([0.0, 1.6e-9, 20e-9]), 0.010, amplifier, 0.9, compensation_step=0.0)
+    assert error[0] == pytest.approx(0.010)
+    assert error[1] == pytest.approx(0.002 + 0.008 / math.e, rel=1e-3)
+    assert error[2] == pytest.approx(0.002, rel=1e-3)
+
+
+def test_flip_between_the_cases_follows_the_level():
+    blocks_ = replace(known_blocks(), flips={(0.5, 1.3): (0.886, 0.8985, 1.124), (1.3, 0.5): (0.887, 0.8987, 0.380)})
+    vout, compensation, plate = blocks_.flip(0.9, 0.9)
+    assert (vout, compensation) == pytest.approx((0.8865, 0.8986))
+    assert plate == pytest.approx(0.9 - 0.148)
+    with pytest.raises(ValueError):
+        replace(known_blocks(), flips={(0.5, 1.3): (0.886, 0.8985, 1.124)}).flip(0.9, 0.9)
 
 
 def test_settling_holds_the_step_before_the_flip():
@@ -254,7 +281,8 @@ def test_settling_time_takes_the_slower_step_both_ways():
     slow_up = known_blocks(sources=(60e-6,) * 3, sinks=(140e-6,) * 3)
     even = known_blocks()
     assert held.settling_time(slow_down) > held.settling_time(even) + 10e-9
-    assert held.settling_time(slow_up) == pytest.approx(held.settling_time(slow_down), rel=1e-3)
+    # the pedestal adds about 1 % to the step up
+    assert held.settling_time(slow_up) == pytest.approx(held.settling_time(slow_down), rel=2e-2)
 
 
 def test_largest_difference_in_both_orders():

@@ -89,5 +89,18 @@ let window_fc = -1e15*(charge_after - charge_before)
 let x_move_mv = 1000*(x_after - x_before)
 echo "window_fc = $&window_fc"
 echo "x_move_mv = $&x_move_mv"
+
+* vout, Cc's voltage and B as S_flip closes, where the hold starts
+* S_rst's opening pulls vout's fast load down by about 10 to 15 mV, which Cc, behind Rz, has
+* not followed by then. S_in's opening pulls the floating B down by about 0.15 V. B is read
+* once S_in has opened, because its gate still falls as S_flip closes and all of that charge
+* reaches the shared node.
+meas tran vout_flip_v find v(vout) at=p2_up
+meas tran cz_flip find v(xota.cz) at=p2_up
+meas tran b_flip_v find v(b) at=after
+let cc_flip_v = vout_flip_v - cz_flip
+echo "vout_flip_v = $&vout_flip_v"
+echo "cc_flip_v = $&cc_flip_v"
+echo "b_flip_v = $&b_flip_v"
 .endc
 .end
