@@ -25,7 +25,8 @@ OTA = ([f"gain_{level}_db" for level in ("05", "09", "13")]
        + [f"{kind}_{level}_ua" for kind in ("source", "sink") for level in ("05", "09", "13")]
        + [f"hold_{kind}_{level}_{unit}" for kind, unit in (("fc", "mhz"), ("pm", "deg")) for level in ("05", "09", "13")]
        + ["pmos_pole_mhz", "nmos_pole_mhz", "load_pf", "zero_mhz", "cc_pf", "gm_us", "inn_ff", "cs_pf",
-          "track_fc_mhz", "track_pm_deg", "noise_points", "resistor_ohm", "resistor_density"])
+          "track_fc_mhz", "track_pm_deg", "noise_points", "resistor_ohm", "resistor_density", "nmos_node_mhz",
+          "composite_mhz"])
 TRANSFER = ["transfer_points"]
 CIRCUIT = [f"{sample}_{hold}_mv" for hold in HOLD_TIMES for sample in ("rise", "fall")]
 
@@ -137,7 +138,8 @@ def build(temperature, schematic, coupling, figures):
         hold_crossovers=tuple(ota[f"hold_fc_{level}_mhz"] * 1e6 for level in levels),
         hold_margins=tuple(ota[f"hold_pm_{level}_deg"] for level in levels),
         transfers=transfers, pmos_pole=2 * math.pi * ota["pmos_pole_mhz"] * 1e6,
-        nmos_pole=2 * math.pi * ota["nmos_pole_mhz"] * 1e6, zero=2 * math.pi * ota["zero_mhz"] * 1e6,
+        nmos_pole=2 * math.pi * ota["nmos_node_mhz"] * 1e6, composite_pole=2 * math.pi * ota["composite_mhz"] * 1e6,
+        zero=2 * math.pi * ota["zero_mhz"] * 1e6,
         compensation=ota["cc_pf"] * 1e-12,
         track_crossover=ota["track_fc_mhz"] * 1e6, track_margin=ota["track_pm_deg"],
         acquire_delay=timing["acquire_ns"] * 1e-9, sample_delay=timing["sample_ns"] * 1e-9,
@@ -167,6 +169,8 @@ def report(figures, coupling, blocks):
     print(f"transistors, OTA deck: hold loop {ota['hold_fc_09_mhz']:.2f} MHz at {ota['hold_pm_09_deg']:.1f} deg, "
           f"track loop {ota['track_fc_mhz']:.2f} MHz at {ota['track_pm_deg']:.1f} deg, mirror poles "
           f"{ota['pmos_pole_mhz']:.1f} and {ota['nmos_pole_mhz']:.1f} MHz")
+    print(f"transistors, OTA deck: NMOS diode node {ota['nmos_node_mhz']:.1f} MHz, PMOS output composite "
+          f"{ota['composite_mhz']:.1f} MHz")
     print(f"transistors, OTA deck: a res_high_po makes {ota['resistor_noise_ratio']:.3f} of 4kTR in .noise, so Rz's noise counts")
     print(f"netlist: Cs {blocks.cs * 1e12:.4f} pF, X {blocks.cx * 1e15:.1f} fF with {coupling['inn_wiring'] * 1e15:.2f} fF "
           f"of the extracted OTA's wiring, inn to out {coupling['cxv'] * 1e15:.3f} fF, beta {blocks.beta:.4f}")

@@ -37,11 +37,12 @@ class Amplifier:
     """The OTA in the hold loop, from its block figures.
 
     The input pair's current, read from the OTA's DC output current against its input,
-    reaches vout through the mirrors: half directly through the PMOS mirror pole, half through
-    the PMOS and then the NMOS mirror pole. An excess pole stands for the loop's other phase lag.
-    vout carries its fast load in parallel with Cc in series with Rz. The gate voltages of the
-    PMOS diode on the inp side and of the NMOS diode, along the same sweep, give each mirror's
-    transconductance against its current.
+    reaches vout through the mirrors: half directly through the PMOS diode's pole and the
+    PMOS output composite's lag, half through the same and then the NMOS diode's pole. Each
+    side saturates at its own end of the transfer. An excess pole stands for the loop's other
+    phase lag. vout carries its fast load in parallel with Cc in series with Rz. The gate
+    voltages of the PMOS diode on the inp side and of the NMOS diode, along the same sweep,
+    give each mirror's transconductance against its current.
     """
     input_voltage: np.ndarray
     output_current: np.ndarray
@@ -53,15 +54,30 @@ class Amplifier:
     zero: float
     pmos_gate: np.ndarray
     nmos_gate: np.ndarray
+    composite_pole: float
 
     @property
     def resistance(self):
         return 1 / (self.zero * self.compensation)
 
     @property
+    def source_limit(self):
+        """Output current with the pair all to the inp side, where the PMOS side carries it alone."""
+        return float(self.output_current[0])
+
+    @property
+    def sink_limit(self):
+        """Output current drawn with the pair all to the inn side, where the NMOS side carries it alone."""
+        return float(-self.output_current[-1])
+
+    @property
     def quiescent(self):
-        """Current of each mirror at balance, at the output's scale: half the tail-limited current."""
-        return float(self.output_current[0] - self.output_current[-1]) / 4
+        """Current of each mirror at balance, at the output's scale.
+
+        The PMOS side carries the source limit times the pair's share on the inp side, and
+        the NMOS side the sink limit times the rest, so the two are equal at this current.
+        """
+        return self.source_limit * self.sink_limit / (self.source_limit + self.sink_limit)
 
     @property
     def balance(self):
@@ -71,12 +87,12 @@ class Amplifier:
     @property
     def pmos_current(self):
         """Current of the inp side's PMOS mirror along the sweep, over its quiescent current."""
-        return 1 + self.output_current / (2 * self.quiescent)
+        return 1 + self.output_current / self.sink_limit
 
     @property
     def nmos_current(self):
         """Current of the NMOS mirror along the sweep, over its quiescent current."""
-        return 1 - self.output_current / (2 * self.quiescent)
+        return 1 - self.output_current / self.source_limit
 
     @property
     def transconductance(self):
@@ -109,7 +125,8 @@ def transconductance_ratio(current, gate, step=0.01):
 def loop_gain(frequency, amplifier, beta):
     """Hold-loop gain of the amplifier, linearised at balance."""
     s = 2j * math.pi * np.asarray(frequency)
-    mirrors = (0.5 + 0.5 / (1 + s / amplifier.nmos_pole)) / ((1 + s / amplifier.pmos_pole) * (1 + s / amplifier.excess_pole))
+    mirrors = (0.5 + 0.5 / (1 + s / amplifier.nmos_pole)) / (
+        (1 + s / amplifier.pmos_pole) * (1 + s / amplifier.composite_pole) * (1 + s / amplifier.excess_pole))
     admittance = s * amplifier.fast_load + s * amplifier.compensation / (1 + s / amplifier.zero)
     return amplifier.transconductance * beta * mirrors / admittance
 
@@ -162,8 +179,9 @@ def hold_settling(t, step, amplifier, beta, resolution=0.05e-9, compensation_ste
     The pair's current saturates at the tail-limited current as the measured output current
     does, so vout slews into Cc and the load until the error is near SR/wc and then settles
     on the mirrors and the Rz zero. Each mirror's pole is its diode's transconductance over
-    the node's capacitance, so it moves with the transconductance at the present current.
-    Integrated by fourth-order Runge-Kutta.
+    the node's capacitance, so it moves with the transconductance at the present current,
+    and so does the composite's lag, which sits on its inner node. Integrated by fourth-order
+    Runge-Kutta.
     """
     quiescent = amplifier.quiescent
     pmos = transconductance_ratio(amplifier.pmos_current, amplifier.pmos_gate)
@@ -177,7 +195,8 @@ def hold_settling(t, step, amplifier, beta, resolution=0.05e-9, compensation_ste
     balance = amplifier.balance
 
     # keep the step inside Runge-Kutta's stable range for the fastest rate of the loop
-    fastest = max(amplifier.excess_pole, pmos[1].max() * amplifier.pmos_pole, nmos[1].max() * amplifier.nmos_pole,
+    fastest = max(amplifier.excess_pole, pmos[1].max() * max(amplifier.pmos_pole, amplifier.composite_pole),
+                  nmos[1].max() * amplifier.nmos_pole,
                   amplifier.zero * (1 + amplifier.compensation / amplifier.fast_load),
                   amplifier.transconductance * beta / amplifier.fast_load)
     resolution = min(resolution, 1 / fastest)
@@ -185,22 +204,27 @@ def hold_settling(t, step, amplifier, beta, resolution=0.05e-9, compensation_ste
     if steps > 2_000_000:
         raise ValueError(f"the loop's fastest rate of {fastest:.3g}/s needs {steps} steps")
 
-    # states: pair current, two PMOS mirror currents and the NMOS mirror current (each from its
-    # balance), vout error, Cc voltage
+    # states: pair current, the two PMOS diodes' and outputs' currents, the NMOS mirror's current
+    # (each from its balance), vout error, Cc voltage
+    direct_share = quiescent / amplifier.sink_limit
+    through_share = quiescent / amplifier.source_limit
+
     def slope(state):
-        pair, direct, through, sink, error, held = state
+        pair, direct, through, sink, error, held, direct_out, through_out = state
         pair_target = np.interp(balance + beta * error, amplifier.input_voltage, amplifier.output_current)
         branch = (error - held) / amplifier.resistance
         return np.array([
             amplifier.excess_pole * (pair_target - pair),
-            mirror_pole(amplifier.pmos_pole, pmos, direct) * (pair / 2 - direct),
-            mirror_pole(amplifier.pmos_pole, pmos, through) * (-pair / 2 - through),
-            mirror_pole(amplifier.nmos_pole, nmos, sink) * (through - sink),
-            (direct - sink - branch) / amplifier.fast_load,
+            mirror_pole(amplifier.pmos_pole, pmos, direct) * (pair * direct_share - direct),
+            mirror_pole(amplifier.pmos_pole, pmos, through) * (-pair * through_share - through),
+            mirror_pole(amplifier.nmos_pole, nmos, sink) * (through_out - sink),
+            (direct_out - sink - branch) / amplifier.fast_load,
             branch / amplifier.compensation,
+            mirror_pole(amplifier.composite_pole, pmos, direct_out) * (direct - direct_out),
+            mirror_pole(amplifier.composite_pole, pmos, through_out) * (through - through_out),
         ])
 
-    state = np.array([0.0, 0.0, 0.0, 0.0, step, step if compensation_step is None else compensation_step])
+    state = np.array([0.0, 0.0, 0.0, 0.0, step, step if compensation_step is None else compensation_step, 0.0, 0.0])
     trace = np.empty(steps + 1)
     trace[0] = step
     for index in range(steps):

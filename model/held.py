@@ -30,6 +30,7 @@ class Blocks:
     transfers: tuple
     pmos_pole: float
     nmos_pole: float
+    composite_pole: float
     zero: float
     compensation: float
     track_crossover: float
@@ -104,7 +105,7 @@ def amplifier(blocks, level):
         voltage, current, pmos_gate, nmos_gate = blocks.transfers[index]
         draft = equations.Amplifier(voltage, current, blocks.pmos_pole, blocks.nmos_pole, math.inf,
                                     blocks.hold_load - blocks.compensation, blocks.compensation, blocks.zero,
-                                    pmos_gate, nmos_gate)
+                                    pmos_gate, nmos_gate, blocks.composite_pole)
         excess = equations.excess_pole(draft, blocks.beta, blocks.hold_margins[index])
         blocks.amplifiers[index] = replace(draft, excess_pole=excess)
     return blocks.amplifiers[index]

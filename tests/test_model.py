@@ -18,17 +18,22 @@ FAST = 2 * math.pi * 5e9
 
 def exponential_gates(current):
     """Gates of PMOS and NMOS diodes in weak inversion (35 mV a factor of e) carrying this output current."""
-    quiescent = (current[0] - current[-1]) / 4
-    pmos = np.maximum(1 + current / (2 * quiescent), 1e-6)
-    nmos = np.maximum(1 - current / (2 * quiescent), 1e-6)
+    pmos = np.maximum(1 + current / -current[-1], 1e-6)
+    nmos = np.maximum(1 - current / current[0], 1e-6)
     return 1.0 - 0.035 * np.log(pmos), 0.8 + 0.035 * np.log(nmos)
 
 
-def single_pole(fast_load=2e-12, limit=1.0, gain=1e-4):
-    """An amplifier of one pole: a linear output current up to limit, mirrors and Cc out of the way."""
+def linear_gates(current):
+    """Gates of diodes whose transconductance does not change with their current."""
+    return 1.0 - 0.1 * (1 + current / -current[-1]), 0.5 + 0.1 * (1 - current / current[0])
+
+
+def single_pole(fast_load=2e-12, limit=1.0, gain=1e-4, sink=None, composite=None, gates=exponential_gates, fast=FAST):
+    """An amplifier of one pole: a linear output current up to limit (and sink), mirrors and Cc out of the way."""
     voltage = np.linspace(VCM - 1.0, VCM + 1.0, 2001)
-    current = np.clip(-gain * (voltage - VCM), -limit, limit)
-    return equations.Amplifier(voltage, current, FAST, FAST, FAST, fast_load, 1e-18, FAST, *exponential_gates(current))
+    current = np.clip(-gain * (voltage - VCM), -(sink or limit), limit)
+    return equations.Amplifier(voltage, current, fast, fast, fast, fast_load, 1e-18, fast, *gates(current),
+                               composite or fast)
 
 
 def known_blocks(sources=(140e-6,) * 3, sinks=(140e-6,) * 3):
@@ -41,7 +46,7 @@ def known_blocks(sources=(140e-6,) * 3, sinks=(140e-6,) * 3):
     return held.Blocks(
         temperature=27.0, cs=2e-12, cx=0.2e-12, cxv=0.0, load=20e-12, cb=30e-15, gains_db=(60.0, 60.0, 60.0),
         sources=sources, sinks=sinks, hold_crossovers=(9e6,) * 3, hold_margins=(75.0,) * 3,
-        transfers=tuple(transfers), pmos_pole=FAST, nmos_pole=FAST, zero=FAST, compensation=1e-18,
+        transfers=tuple(transfers), pmos_pole=FAST, nmos_pole=FAST, composite_pole=FAST, zero=FAST, compensation=1e-18,
         track_crossover=9e6, track_margin=75.0, acquire_delay=100e-9, sample_delay=0.5e-9, flip_delay=1.5e-9,
         injected={(0.5, 1.3): -8e-15, (1.3, 0.5): -7e-15},
         flips={(0.5, 1.3): (VCM, VCM, 1.3), (1.3, 0.5): (VCM, VCM, 0.5)})
@@ -81,7 +86,8 @@ def test_release_keeps_the_sign_of_the_error():
 # hold settling
 
 def test_linear_settling_on_one_pole():
-    amplifier = single_pole()
+    # the other poles sit at 20 GHz, out of the way of a 1 % check
+    amplifier = single_pole(fast=2 * math.pi * 20e9)
     tau = 2e-12 / (1e-4 * 0.9)
     error = equations.hold_settling(np.array([tau, 3 * tau]), 0.01, amplifier, 0.9)
     assert error == pytest.approx([0.01 / math.e, 0.01 / math.e ** 3], rel=1e-2)
@@ -89,7 +95,7 @@ def test_linear_settling_on_one_pole():
 
 @pytest.mark.parametrize("step", [0.4, -0.4])
 def test_slewing_at_the_output_current_both_ways(step):
-    amplifier = single_pole(limit=20e-6)
+    amplifier = single_pole(limit=20e-6, gates=linear_gates)
     # 20 uA into 2 pF is 10 V/us, 50 mV in 5 ns
     error = equations.hold_settling(np.array([0.0, 5e-9, 10e-9]), step, amplifier, 0.9)
     assert error[0] == step
@@ -122,6 +128,22 @@ def test_flip_between_the_cases_follows_the_level():
         replace(known_blocks(), flips={(0.5, 1.3): (0.886, 0.8985, 1.124)}).flip(0.9, 0.9)
 
 
+@pytest.mark.parametrize("step, rate", [(-0.4, 10e6), (0.4, -15e6)])
+def test_slewing_at_each_sides_limit(step, rate):
+    # 20 uA up and 30 uA down into 2 pF
+    amplifier = single_pole(limit=20e-6, sink=30e-6, gain=1e-3, gates=linear_gates)
+    error = equations.hold_settling(np.array([5e-9, 10e-9]), step, amplifier, 0.9)
+    assert (error[1] - error[0]) / 5e-9 == pytest.approx(rate, rel=1e-3)
+
+
+def test_composite_lag_delays_the_output_current():
+    # the saturated pair's 20 uA reaches vout through a 10 ns lag: 2 pF moves by
+    # 20 uA (t - tau (1 - exp(-t/tau))) / 2 pF, 36.8 mV at 10 ns against 100 mV without it
+    amplifier = single_pole(limit=20e-6, composite=1 / 10e-9, gates=linear_gates, fast=2 * math.pi * 20e9)
+    error = equations.hold_settling(np.array([0.0, 10e-9]), -0.4, amplifier, 0.9)
+    assert error[1] - error[0] == pytest.approx(10e6 * (10e-9 - 10e-9 * (1 - math.exp(-1))), rel=1e-2)
+
+
 def test_settling_holds_the_step_before_the_flip():
     assert equations.hold_settling(np.array([-1e-9]), 0.4, single_pole(), 0.9)[0] == 0.4
 
@@ -145,6 +167,14 @@ def test_crossover_of_an_integrator():
     assert margin == pytest.approx(90.0, abs=0.5)
 
 
+def test_composite_pole_lags_the_loop_by_45_degrees_there():
+    # an integrator, with the four other poles at 200 GHz
+    pole = 2 * math.pi * 20e6
+    amplifier = single_pole(composite=pole, fast=2 * math.pi * 200e9)
+    gain = equations.loop_gain(pole / (2 * math.pi), amplifier, 0.9)
+    assert math.degrees(np.angle(gain)) == pytest.approx(-135.0, abs=0.1)
+
+
 def test_excess_pole_sets_the_margin():
     amplifier = replace(single_pole(), pmos_pole=2 * math.pi * 150e6)
     excess = equations.excess_pole(amplifier, 0.9, 70.0)
@@ -155,7 +185,8 @@ def test_excess_pole_sets_the_margin():
 def test_balance_and_transconductance_of_the_transfer():
     voltage = np.linspace(0.5, 1.3, 801)
     current = -2e-3 * (voltage - 0.91)
-    amplifier = equations.Amplifier(voltage, current, FAST, FAST, FAST, 2e-12, 1e-18, FAST, *exponential_gates(current))
+    amplifier = equations.Amplifier(voltage, current, FAST, FAST, FAST, 2e-12, 1e-18, FAST, *exponential_gates(current),
+                                    FAST)
     assert amplifier.balance == pytest.approx(0.91, abs=1e-6)
     assert amplifier.transconductance == pytest.approx(2e-3, rel=1e-6)
 
@@ -168,6 +199,14 @@ def test_mirror_currents_along_the_transfer():
     assert amplifier.quiescent == pytest.approx(10e-6)
     assert amplifier.pmos_current[[0, 1000, -1]] == pytest.approx([2.0, 1.0, 0.0], abs=1e-9)
     assert amplifier.nmos_current[[0, 1000, -1]] == pytest.approx([0.0, 1.0, 2.0], abs=1e-9)
+
+
+def test_each_side_carries_its_own_limit():
+    # 20 uA of source limit and 30 uA of sink limit balance at 12 uA a side
+    amplifier = single_pole(limit=20e-6, sink=30e-6)
+    assert amplifier.quiescent == pytest.approx(12e-6)
+    assert amplifier.quiescent * amplifier.pmos_current[[0, -1]] == pytest.approx([20e-6, 0.0], abs=1e-12)
+    assert amplifier.quiescent * amplifier.nmos_current[[0, -1]] == pytest.approx([0.0, 30e-6], abs=1e-12)
 
 
 def test_transconductance_of_a_square_law_diode():

@@ -25,6 +25,8 @@ lfeedback shifted innopen 1e6
 cinject innopen probe 1
 vprobe probe 0 dc 0 ac 0
 iload 0 outopen dc 0 ac 0
+* A source on the flattened name reaches the NMOS diode's gate (n3) inside the OTA.
+inode 0 xopen.n3 dc 0 ac 0
 
 * output current at full input overdrive, and input capacitance, output held at a level
 iforce vbench ibiasforce 10u
@@ -172,6 +174,7 @@ echo "hold_pm_13_deg = $&hold_pm_13_deg"
 * mirror poles at vout = 0.9 V, where the phase of each mirror node's gain passes -45 degrees
 alter vprobe ac = 1
 ac dec 40 1k 1g
+set mirror_run = "$curplot"
 let pmos_deg = 180/pi*cph(-v(xopen.n2)/v(innopen))
 meas ac pmos_pole when pmos_deg=-45
 let nmos_deg = 180/pi*cph(-v(xopen.n3)/v(xopen.n2))
@@ -181,6 +184,24 @@ let nmos_pole_mhz = nmos_pole/1e6
 echo "pmos_pole_mhz = $&pmos_pole_mhz"
 echo "nmos_pole_mhz = $&nmos_pole_mhz"
 alter vprobe ac = 0
+
+* NMOS node's own pole, from a current into n3, and the PMOS output composites' lag
+* n3 against n2 lags by the n3 node and by the composite's inner node between the gate and
+* its drain current. The rest of its 45 degrees, after the node's phase at the same
+* frequency, is read as one pole of the composite.
+alter inode ac = 1
+ac dec 40 1k 1g
+let node_deg = 180/pi*cph(v(xopen.n3))
+meas ac nmos_node when node_deg=-45
+let mirror_deg = {$mirror_run}.nmos_deg
+meas ac mirror_pole when mirror_deg=-45
+meas ac node_at_pole find node_deg when mirror_deg=-45
+let composite_deg = node_at_pole + 45
+let composite_mhz = mirror_pole/tan(pi/180*composite_deg)/1e6
+let nmos_node_mhz = nmos_node/1e6
+echo "nmos_node_mhz = $&nmos_node_mhz"
+echo "composite_mhz = $&composite_mhz"
+alter inode ac = 0
 
 * output network, the input at AC ground: the whole load at 100 kHz, the Rz zero where cz
 * follows vout by 45 degrees, and Cc from the real part of the admittance at five times the zero
