@@ -174,14 +174,13 @@ def flip_start(vout, compensation, plate, final, plate_capacitance, fast_load):
 def hold_settling(t, step, amplifier, beta, resolution=0.05e-9, compensation_step=None):
     """vout minus its final value, t seconds after the flip, for an error of step at the flip.
 
-    Cc's voltage starts compensation_step from its final value, or step when not given.
-
-    The pair's current saturates at the tail-limited current as the measured output current
-    does, so vout slews into Cc and the load until the error is near SR/wc and then settles
-    on the mirrors and the Rz zero. Each mirror's pole is its diode's transconductance over
-    the node's capacitance, so it moves with the transconductance at the present current,
-    and so does the composite's lag, which sits on its inner node. Integrated by fourth-order
-    Runge-Kutta.
+    The pair's current saturates as the measured output current does, each side at its own
+    end of the transfer, so vout slews into Cc and the load until the error is near SR/wc and
+    then settles on the mirrors and the Rz zero. Each mirror's pole is its diode's
+    transconductance over the node's capacitance, so it moves with the transconductance at
+    the present current, and so does the composite's lag, which sits on its inner node. Cc's
+    voltage starts compensation_step from its final value, or step when not given.
+    Integrated by fourth-order Runge-Kutta.
     """
     quiescent = amplifier.quiescent
     pmos = transconductance_ratio(amplifier.pmos_current, amplifier.pmos_gate)
