@@ -6,6 +6,8 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 from . import blocks as decks
 from . import equations, held
 from .blocks import ROOT, BlockError
@@ -16,13 +18,15 @@ CASES = ((0.5, 1.3), (1.3, 0.5))
 HOLD_TIMES = (100, 150, 229)
 
 RON = ["open_b_ff", "ron_05_ohm", "ron_09_ohm", "ron_13_ohm"]
-SWITCH = ["reset_ns", "acquire_ns", "sample_ns", "flip_ns", "window_fc", "x_move_mv"]
+SWITCH = ["reset_ns", "acquire_ns", "sample_ns", "flip_ns", "window_fc", "x_move_mv", "vout_flip_v", "cc_flip_v",
+          "b_flip_v"]
 BIAS = ["vbn_v", "tail_ua"]
 OTA = ([f"gain_{level}_db" for level in ("05", "09", "13")]
        + [f"{kind}_{level}_ua" for kind in ("source", "sink") for level in ("05", "09", "13")]
        + [f"hold_{kind}_{level}_{unit}" for kind, unit in (("fc", "mhz"), ("pm", "deg")) for level in ("05", "09", "13")]
        + ["pmos_pole_mhz", "nmos_pole_mhz", "load_pf", "zero_mhz", "cc_pf", "gm_us", "inn_ff", "cs_pf",
-          "track_fc_mhz", "track_pm_deg", "noise_points", "resistor_ohm", "resistor_density"])
+          "track_fc_mhz", "track_pm_deg", "noise_points", "resistor_ohm", "resistor_density", "nmos_node_mhz",
+          "composite_mhz"])
 TRANSFER = ["transfer_points"]
 CIRCUIT = [f"{sample}_{hold}_mv" for hold in HOLD_TIMES for sample in ("rise", "fall")]
 
@@ -98,6 +102,8 @@ def read_blocks(folder, temperature, cases=CASES):
     figures["injected"] = {case: equations.injected_charge(switch["window_fc"] * 1e-15, figures["ron"]["open_b_ff"] * 1e-15,
                                                            switch["x_move_mv"] * 1e-3)
                            for case, switch in switches.items()}
+    figures["flips"] = {case: (switch["vout_flip_v"], switch["cc_flip_v"], switch["b_flip_v"])
+                        for case, switch in switches.items()}
     decks.read_log(folder / "transfer.log", TRANSFER)
 
     # check that .noise ran without KLU and that the poly resistors are noisy in it
@@ -125,17 +131,19 @@ def build(temperature, schematic, coupling, figures):
     levels = ("05", "09", "13")
     return Blocks(
         temperature=temperature, cs=cs, cx=cx, cxv=coupling["cxv"], load=ota["load_pf"] * 1e-12,
+        cb=schematic["cb_wire"] + 2 * ron["open_b_ff"] * 1e-15,
         gains_db=tuple(ota[f"gain_{level}_db"] for level in levels),
         sources=tuple(ota[f"source_{level}_ua"] * 1e-6 for level in levels),
         sinks=tuple(ota[f"sink_{level}_ua"] * 1e-6 for level in levels),
         hold_crossovers=tuple(ota[f"hold_fc_{level}_mhz"] * 1e6 for level in levels),
         hold_margins=tuple(ota[f"hold_pm_{level}_deg"] for level in levels),
         transfers=transfers, pmos_pole=2 * math.pi * ota["pmos_pole_mhz"] * 1e6,
-        nmos_pole=2 * math.pi * ota["nmos_pole_mhz"] * 1e6, zero=2 * math.pi * ota["zero_mhz"] * 1e6,
+        nmos_pole=2 * math.pi * ota["nmos_node_mhz"] * 1e6, composite_pole=2 * math.pi * ota["composite_mhz"] * 1e6,
+        zero=2 * math.pi * ota["zero_mhz"] * 1e6,
         compensation=ota["cc_pf"] * 1e-12,
         track_crossover=ota["track_fc_mhz"] * 1e6, track_margin=ota["track_pm_deg"],
         acquire_delay=timing["acquire_ns"] * 1e-9, sample_delay=timing["sample_ns"] * 1e-9,
-        flip_delay=timing["flip_ns"] * 1e-9, injected=injected,
+        flip_delay=timing["flip_ns"] * 1e-9, injected=injected, flips=figures["flips"],
         noise_frequency=frequency, noise_density=density)
 
 
@@ -146,6 +154,10 @@ def report(figures, coupling, blocks):
           f"{ron['ron_13_ohm']:.0f} Ohm at 0.5, 0.9, 1.3 V, open capacitance {ron['open_b_ff']:.2f} fF")
     print(f"transistors, bootsw deck: S_rst leaves {injected[CASES[0]] * 1e15:.3f} fC on X for 1.3 V after 0.5 V, "
           f"{injected[CASES[1]] * 1e15:.3f} fC for 0.5 V after 1.3 V")
+    for (previous, level), (vout, compensation, plate) in figures["flips"].items():
+        print(f"transistors, bootsw deck: as S_flip closes on {level} V after {previous} V, vout is "
+              f"{1e3 * (vout - VCM):.2f} mV from vcm, Cc {1e3 * (compensation - VCM):.2f} mV, B {1e3 * (plate - level):.2f} mV "
+              f"from the sample")
     print(f"transistors, bootsw deck: acquire {timing['acquire_ns']:.1f} ns after the rising clock, "
           f"flip {timing['flip_ns']:.2f} ns after the falling clock")
     print(f"transistors, bias deck: vbn {bias['vbn_v']:.4f} V, tail {bias['tail_ua']:.1f} uA")
@@ -157,6 +169,8 @@ def report(figures, coupling, blocks):
     print(f"transistors, OTA deck: hold loop {ota['hold_fc_09_mhz']:.2f} MHz at {ota['hold_pm_09_deg']:.1f} deg, "
           f"track loop {ota['track_fc_mhz']:.2f} MHz at {ota['track_pm_deg']:.1f} deg, mirror poles "
           f"{ota['pmos_pole_mhz']:.1f} and {ota['nmos_pole_mhz']:.1f} MHz")
+    print(f"transistors, OTA deck: NMOS diode node {ota['nmos_node_mhz']:.1f} MHz, PMOS output composite "
+          f"{ota['composite_mhz']:.1f} MHz")
     print(f"transistors, OTA deck: a res_high_po makes {ota['resistor_noise_ratio']:.3f} of 4kTR in .noise, so Rz's noise counts")
     print(f"netlist: Cs {blocks.cs * 1e12:.4f} pF, X {blocks.cx * 1e15:.1f} fF with {coupling['inn_wiring'] * 1e15:.2f} fF "
           f"of the extracted OTA's wiring, inn to out {coupling['cxv'] * 1e15:.3f} fF, beta {blocks.beta:.4f}")
@@ -164,6 +178,11 @@ def report(figures, coupling, blocks):
     crossover, margin = equations.crossover_and_margin(amplifier, blocks.beta)
     print(f"model: hold loop {crossover / 1e6:.2f} MHz at {margin:.1f} deg with an excess pole at "
           f"{amplifier.excess_pole / 2e6 / math.pi:.0f} MHz")
+    pmos = equations.transconductance_ratio(amplifier.pmos_current, amplifier.pmos_gate)
+    nmos = equations.transconductance_ratio(amplifier.nmos_current, amplifier.nmos_gate)
+    print(f"model: mirror transconductance at 0.25 and 1.75 times the quiescent current, from the transfer deck: "
+          f"PMOS {np.interp(0.25, *pmos):.2f} and {np.interp(1.75, *pmos):.2f}, "
+          f"NMOS {np.interp(0.25, *nmos):.2f} and {np.interp(1.75, *nmos):.2f} of its value at balance")
     print(f"model: slew rate {held.slew_rate(blocks, LEVELS[-1]) * 1e-6:.2f} V/us up, "
           f"{held.slew_rate(blocks, LEVELS[0]) * 1e-6:.2f} V/us down, into {blocks.hold_load * 1e12:.2f} pF")
 

@@ -37,9 +37,12 @@ class Amplifier:
     """The OTA in the hold loop, from its block figures.
 
     The input pair's current, read from the OTA's DC output current against its input,
-    reaches vout through the mirrors: half directly through the PMOS mirror pole, half through
-    the PMOS and then the NMOS mirror pole. An excess pole stands for the loop's other phase lag.
-    vout carries its fast load in parallel with Cc in series with Rz.
+    reaches vout through the mirrors: half directly through the PMOS diode's pole and the
+    PMOS output composite's lag, half through the same and then the NMOS diode's pole. Each
+    side saturates at its own end of the transfer. An excess pole stands for the loop's other
+    phase lag. vout carries its fast load in parallel with Cc in series with Rz. The gate
+    voltages of the PMOS diode on the inp side and of the NMOS diode, along the same sweep,
+    give each mirror's transconductance against its current.
     """
     input_voltage: np.ndarray
     output_current: np.ndarray
@@ -49,20 +52,47 @@ class Amplifier:
     fast_load: float
     compensation: float
     zero: float
+    pmos_gate: np.ndarray
+    nmos_gate: np.ndarray
+    composite_pole: float
 
     @property
     def resistance(self):
         return 1 / (self.zero * self.compensation)
 
     @property
+    def source_limit(self):
+        """Output current with the pair all to the inp side, where the PMOS side carries it alone."""
+        return float(self.output_current[0])
+
+    @property
+    def sink_limit(self):
+        """Output current drawn with the pair all to the inn side, where the NMOS side carries it alone."""
+        return float(-self.output_current[-1])
+
+    @property
     def quiescent(self):
-        """Current of each mirror at balance, at the output's scale: half the tail-limited current."""
-        return float(self.output_current[0] - self.output_current[-1]) / 4
+        """Current of each mirror at balance, at the output's scale.
+
+        The PMOS side carries the source limit times the pair's share on the inp side, and
+        the NMOS side the sink limit times the rest, so the two are equal at this current.
+        """
+        return self.source_limit * self.sink_limit / (self.source_limit + self.sink_limit)
 
     @property
     def balance(self):
         """Input at which the output current is zero."""
         return float(np.interp(0.0, -self.output_current, self.input_voltage))
+
+    @property
+    def pmos_current(self):
+        """Current of the inp side's PMOS mirror along the sweep, over its quiescent current."""
+        return 1 + self.output_current / self.sink_limit
+
+    @property
+    def nmos_current(self):
+        """Current of the NMOS mirror along the sweep, over its quiescent current."""
+        return 1 - self.output_current / self.source_limit
 
     @property
     def transconductance(self):
@@ -71,10 +101,32 @@ class Amplifier:
                      - np.interp(self.balance + step, self.input_voltage, self.output_current)) / (2 * step)
 
 
+def transconductance_ratio(current, gate, step=0.01):
+    """A diode's transconductance against its own at its quiescent current, on a grid of currents.
+
+    current is the diode's current over its quiescent current along a sweep and gate its gate
+    voltage there, either rising or falling with the current. Returns (grid, ratio).
+    """
+    order = np.argsort(current)
+    current, gate = np.asarray(current, dtype=float)[order], np.asarray(gate, dtype=float)[order]
+
+    # Below 2 % of the quiescent current the sweep's currents carry the mirrors' mismatch, so
+    # the grid starts there.
+    grid = np.arange(max(current[0], 0.02), current[-1], step)
+    if grid.size < 3 or not grid[0] < 1 < grid[-1]:
+        raise ValueError("the sweep does not take the diode through its quiescent current")
+    slope = np.abs(np.gradient(np.interp(grid, current, gate), grid))
+    if not np.all(slope > 0):
+        raise ValueError("the diode's gate voltage does not move with its current along the sweep")
+    conductance = 1 / slope
+    return grid, conductance / np.interp(1.0, grid, conductance)
+
+
 def loop_gain(frequency, amplifier, beta):
     """Hold-loop gain of the amplifier, linearised at balance."""
     s = 2j * math.pi * np.asarray(frequency)
-    mirrors = (0.5 + 0.5 / (1 + s / amplifier.nmos_pole)) / ((1 + s / amplifier.pmos_pole) * (1 + s / amplifier.excess_pole))
+    mirrors = (0.5 + 0.5 / (1 + s / amplifier.nmos_pole)) / (
+        (1 + s / amplifier.pmos_pole) * (1 + s / amplifier.composite_pole) * (1 + s / amplifier.excess_pole))
     admittance = s * amplifier.fast_load + s * amplifier.compensation / (1 + s / amplifier.zero)
     return amplifier.transconductance * beta * mirrors / admittance
 
@@ -109,27 +161,41 @@ def excess_pole(amplifier, beta, margin_deg, iterations=60):
     return math.sqrt(low * high)
 
 
-def hold_settling(t, step, amplifier, beta, resolution=0.05e-9):
+def flip_start(vout, compensation, plate, final, plate_capacitance, fast_load):
+    """vout's and Cc's errors against the final vout just after S_flip closes.
+
+    vout, Cc's voltage and B (the plate) are taken just before. S_flip shares B's charge with
+    vout's fast load at once, while Cc, behind Rz, keeps its voltage. Returns (vout, Cc) errors.
+    """
+    shared = vout + (plate - vout) * plate_capacitance / fast_load
+    return shared - final, compensation - final
+
+
+def hold_settling(t, step, amplifier, beta, resolution=0.05e-9, compensation_step=None):
     """vout minus its final value, t seconds after the flip, for an error of step at the flip.
 
-    The pair's current saturates at the tail-limited current as the measured output current
-    does, so vout slews into Cc and the load until the error is near SR/wc and then settles
-    on the mirrors and the Rz zero. Integrated by fourth-order Runge-Kutta.
+    The pair's current saturates as the measured output current does, each side at its own
+    end of the transfer, so vout slews into Cc and the load until the error is near SR/wc and
+    then settles on the mirrors and the Rz zero. Each mirror's pole is its diode's
+    transconductance over the node's capacitance, so it moves with the transconductance at
+    the present current, and so does the composite's lag, which sits on its inner node. Cc's
+    voltage starts compensation_step from its final value, or step when not given.
+    Integrated by fourth-order Runge-Kutta.
     """
     quiescent = amplifier.quiescent
+    pmos = transconductance_ratio(amplifier.pmos_current, amplifier.pmos_gate)
+    nmos = transconductance_ratio(amplifier.nmos_current, amplifier.nmos_gate)
 
-    def mirror_pole(pole, deviation):
-        # A mirror's pole follows its diode's transconductance, which follows the diode's
-        # current as in weak inversion. A side that the pair turns off recovers slowly, from
-        # a floor of 5 % of its current.
-        return pole * max(1 + deviation / quiescent, 0.05)
+    def mirror_pole(pole, ratio, deviation):
+        return pole * np.interp(1 + deviation / quiescent, *ratio)
 
     t = np.asarray(t, dtype=float)
     horizon = max(float(np.max(t)), 0.0)
     balance = amplifier.balance
 
     # keep the step inside Runge-Kutta's stable range for the fastest rate of the loop
-    fastest = max(amplifier.excess_pole, 2 * amplifier.pmos_pole, 2 * amplifier.nmos_pole,
+    fastest = max(amplifier.excess_pole, pmos[1].max() * max(amplifier.pmos_pole, amplifier.composite_pole),
+                  nmos[1].max() * amplifier.nmos_pole,
                   amplifier.zero * (1 + amplifier.compensation / amplifier.fast_load),
                   amplifier.transconductance * beta / amplifier.fast_load)
     resolution = min(resolution, 1 / fastest)
@@ -137,22 +203,27 @@ def hold_settling(t, step, amplifier, beta, resolution=0.05e-9):
     if steps > 2_000_000:
         raise ValueError(f"the loop's fastest rate of {fastest:.3g}/s needs {steps} steps")
 
-    # states: pair current, two PMOS mirror currents and the NMOS mirror current (each from its
-    # balance), vout error, Cc voltage
+    # states: pair current, the two PMOS diodes' and outputs' currents, the NMOS mirror's current
+    # (each from its balance), vout error, Cc voltage
+    direct_share = quiescent / amplifier.sink_limit
+    through_share = quiescent / amplifier.source_limit
+
     def slope(state):
-        pair, direct, through, sink, error, held = state
+        pair, direct, through, sink, error, held, direct_out, through_out = state
         pair_target = np.interp(balance + beta * error, amplifier.input_voltage, amplifier.output_current)
         branch = (error - held) / amplifier.resistance
         return np.array([
             amplifier.excess_pole * (pair_target - pair),
-            mirror_pole(amplifier.pmos_pole, direct) * (pair / 2 - direct),
-            mirror_pole(amplifier.pmos_pole, through) * (-pair / 2 - through),
-            mirror_pole(amplifier.nmos_pole, sink) * (through - sink),
-            (direct - sink - branch) / amplifier.fast_load,
+            mirror_pole(amplifier.pmos_pole, pmos, direct) * (pair * direct_share - direct),
+            mirror_pole(amplifier.pmos_pole, pmos, through) * (-pair * through_share - through),
+            mirror_pole(amplifier.nmos_pole, nmos, sink) * (through_out - sink),
+            (direct_out - sink - branch) / amplifier.fast_load,
             branch / amplifier.compensation,
+            mirror_pole(amplifier.composite_pole, pmos, direct_out) * (direct - direct_out),
+            mirror_pole(amplifier.composite_pole, pmos, through_out) * (through - through_out),
         ])
 
-    state = np.array([0.0, 0.0, 0.0, 0.0, step, step])
+    state = np.array([0.0, 0.0, 0.0, 0.0, step, step if compensation_step is None else compensation_step, 0.0, 0.0])
     trace = np.empty(steps + 1)
     trace[0] = step
     for index in range(steps):
@@ -166,10 +237,10 @@ def hold_settling(t, step, amplifier, beta, resolution=0.05e-9):
     return np.where(t < 0, step, np.interp(t, grid, trace))
 
 
-def settling_time(step, amplifier, beta, bound, horizon=1e-6):
+def settling_time(step, amplifier, beta, bound, horizon=1e-6, compensation_step=None):
     """Last time within the horizon at which the hold settling error exceeds the bound."""
     t = np.arange(0, horizon, 0.1e-9)
-    outside = np.abs(hold_settling(t, step, amplifier, beta)) > bound
+    outside = np.abs(hold_settling(t, step, amplifier, beta, compensation_step=compensation_step)) > bound
     if outside[-1]:
         raise ValueError(f"the error is still above {bound:g} V after {horizon:g} s")
     return float(t[outside][-1]) if outside.any() else 0.0

@@ -16,11 +16,24 @@ FAST = 2 * math.pi * 5e9
 
 # amplifiers with a known response
 
-def single_pole(fast_load=2e-12, limit=1.0, gain=1e-4):
-    """An amplifier of one pole: a linear output current up to limit, mirrors and Cc out of the way."""
+def exponential_gates(current):
+    """Gates of PMOS and NMOS diodes in weak inversion (35 mV a factor of e) carrying this output current."""
+    pmos = np.maximum(1 + current / -current[-1], 1e-6)
+    nmos = np.maximum(1 - current / current[0], 1e-6)
+    return 1.0 - 0.035 * np.log(pmos), 0.8 + 0.035 * np.log(nmos)
+
+
+def linear_gates(current):
+    """Gates of diodes whose transconductance does not change with their current."""
+    return 1.0 - 0.1 * (1 + current / -current[-1]), 0.5 + 0.1 * (1 - current / current[0])
+
+
+def single_pole(fast_load=2e-12, limit=1.0, gain=1e-4, sink=None, composite=None, gates=exponential_gates, fast=FAST):
+    """An amplifier of one pole: a linear output current up to limit (and sink), mirrors and Cc out of the way."""
     voltage = np.linspace(VCM - 1.0, VCM + 1.0, 2001)
-    current = np.clip(-gain * (voltage - VCM), -limit, limit)
-    return equations.Amplifier(voltage, current, FAST, FAST, FAST, fast_load, 1e-18, FAST)
+    current = np.clip(-gain * (voltage - VCM), -(sink or limit), limit)
+    return equations.Amplifier(voltage, current, fast, fast, fast, fast_load, 1e-18, fast, *gates(current),
+                               composite or fast)
 
 
 def known_blocks(sources=(140e-6,) * 3, sinks=(140e-6,) * 3):
@@ -29,13 +42,14 @@ def known_blocks(sources=(140e-6,) * 3, sinks=(140e-6,) * 3):
     for source, sink in zip(sources, sinks):
         voltage = np.linspace(VCM - 1.0, VCM + 1.0, 4001)
         current = np.clip(-1e-3 * (voltage - VCM), -sink, source)
-        transfers.append((voltage, current))
+        transfers.append((voltage, current, *exponential_gates(current)))
     return held.Blocks(
-        temperature=27.0, cs=2e-12, cx=0.2e-12, cxv=0.0, load=20e-12, gains_db=(60.0, 60.0, 60.0),
+        temperature=27.0, cs=2e-12, cx=0.2e-12, cxv=0.0, load=20e-12, cb=30e-15, gains_db=(60.0, 60.0, 60.0),
         sources=sources, sinks=sinks, hold_crossovers=(9e6,) * 3, hold_margins=(75.0,) * 3,
-        transfers=tuple(transfers), pmos_pole=FAST, nmos_pole=FAST, zero=FAST, compensation=1e-18,
+        transfers=tuple(transfers), pmos_pole=FAST, nmos_pole=FAST, composite_pole=FAST, zero=FAST, compensation=1e-18,
         track_crossover=9e6, track_margin=75.0, acquire_delay=100e-9, sample_delay=0.5e-9, flip_delay=1.5e-9,
-        injected={(0.5, 1.3): -8e-15, (1.3, 0.5): -7e-15})
+        injected={(0.5, 1.3): -8e-15, (1.3, 0.5): -7e-15},
+        flips={(0.5, 1.3): (VCM, VCM, 1.3), (1.3, 0.5): (VCM, VCM, 0.5)})
 
 
 # loops
@@ -72,7 +86,8 @@ def test_release_keeps_the_sign_of_the_error():
 # hold settling
 
 def test_linear_settling_on_one_pole():
-    amplifier = single_pole()
+    # the other poles sit at 20 GHz, out of the way of a 1 % check
+    amplifier = single_pole(fast=2 * math.pi * 20e9)
     tau = 2e-12 / (1e-4 * 0.9)
     error = equations.hold_settling(np.array([tau, 3 * tau]), 0.01, amplifier, 0.9)
     assert error == pytest.approx([0.01 / math.e, 0.01 / math.e ** 3], rel=1e-2)
@@ -80,11 +95,53 @@ def test_linear_settling_on_one_pole():
 
 @pytest.mark.parametrize("step", [0.4, -0.4])
 def test_slewing_at_the_output_current_both_ways(step):
-    amplifier = single_pole(limit=20e-6)
+    amplifier = single_pole(limit=20e-6, gates=linear_gates)
     # 20 uA into 2 pF is 10 V/us, 50 mV in 5 ns
     error = equations.hold_settling(np.array([0.0, 5e-9, 10e-9]), step, amplifier, 0.9)
     assert error[0] == step
     assert error[1] - error[2] == pytest.approx(math.copysign(0.05, step), rel=1e-3)
+
+
+def test_flip_shares_b_with_the_fast_load_alone():
+    # 0.2 pF of B at 1.3 V meets 4 pF of fast load at 0.9 V: vout moves by 0.4 V/20, Cc stays
+    error, held_error = equations.flip_start(0.9, 0.899, 1.3, 1.304, 0.2e-12, 4e-12)
+    assert (error, held_error) == pytest.approx((0.92 - 1.304, 0.899 - 1.304), abs=1e-9)
+    error, held_error = equations.flip_start(0.9, 0.899, 0.5, 0.505, 0.2e-12, 4e-12)
+    assert (error, held_error) == pytest.approx((0.88 - 0.505, 0.899 - 0.505), abs=1e-9)
+
+
+def test_fast_load_shares_its_step_with_cc_through_rz():
+    # 10 mV on 2 pF against 8 pF at the final value, through 1 kOhm: 2 mV is left, with 1.6 ns
+    amplifier = replace(single_pole(gain=1e-9), compensation=8e-12, zero=1 / (1e3 * 8e-12))
+    error = equations.hold_settling(np.array([0.0, 1.6e-9, 20e-9]), 0.010, amplifier, 0.9, compensation_step=0.0)
+    assert error[0] == pytest.approx(0.010)
+    assert error[1] == pytest.approx(0.002 + 0.008 / math.e, rel=1e-3)
+    assert error[2] == pytest.approx(0.002, rel=1e-3)
+
+
+def test_flip_between_the_cases_follows_the_level():
+    blocks_ = replace(known_blocks(), flips={(0.5, 1.3): (0.886, 0.8985, 1.124), (1.3, 0.5): (0.887, 0.8987, 0.380)})
+    vout, compensation, plate = blocks_.flip(0.9, 0.9)
+    assert (vout, compensation) == pytest.approx((0.8865, 0.8986))
+    assert plate == pytest.approx(0.9 - 0.148)
+    with pytest.raises(ValueError):
+        replace(known_blocks(), flips={(0.5, 1.3): (0.886, 0.8985, 1.124)}).flip(0.9, 0.9)
+
+
+@pytest.mark.parametrize("step, rate", [(-0.4, 10e6), (0.4, -15e6)])
+def test_slewing_at_each_sides_limit(step, rate):
+    # 20 uA up and 30 uA down into 2 pF
+    amplifier = single_pole(limit=20e-6, sink=30e-6, gain=1e-3, gates=linear_gates)
+    error = equations.hold_settling(np.array([5e-9, 10e-9]), step, amplifier, 0.9)
+    assert (error[1] - error[0]) / 5e-9 == pytest.approx(rate, rel=1e-3)
+
+
+def test_composite_lag_delays_the_output_current():
+    # the saturated pair's 20 uA reaches vout through a 10 ns lag: 2 pF moves by
+    # 20 uA (t - tau (1 - exp(-t/tau))) / 2 pF, 36.8 mV at 10 ns against 100 mV without it
+    amplifier = single_pole(limit=20e-6, composite=1 / 10e-9, gates=linear_gates, fast=2 * math.pi * 20e9)
+    error = equations.hold_settling(np.array([0.0, 10e-9]), -0.4, amplifier, 0.9)
+    assert error[1] - error[0] == pytest.approx(10e6 * (10e-9 - 10e-9 * (1 - math.exp(-1))), rel=1e-2)
 
 
 def test_settling_holds_the_step_before_the_flip():
@@ -110,6 +167,14 @@ def test_crossover_of_an_integrator():
     assert margin == pytest.approx(90.0, abs=0.5)
 
 
+def test_composite_pole_lags_the_loop_by_45_degrees_there():
+    # an integrator, with the four other poles at 200 GHz
+    pole = 2 * math.pi * 20e6
+    amplifier = single_pole(composite=pole, fast=2 * math.pi * 200e9)
+    gain = equations.loop_gain(pole / (2 * math.pi), amplifier, 0.9)
+    assert math.degrees(np.angle(gain)) == pytest.approx(-135.0, abs=0.1)
+
+
 def test_excess_pole_sets_the_margin():
     amplifier = replace(single_pole(), pmos_pole=2 * math.pi * 150e6)
     excess = equations.excess_pole(amplifier, 0.9, 70.0)
@@ -120,9 +185,51 @@ def test_excess_pole_sets_the_margin():
 def test_balance_and_transconductance_of_the_transfer():
     voltage = np.linspace(0.5, 1.3, 801)
     current = -2e-3 * (voltage - 0.91)
-    amplifier = equations.Amplifier(voltage, current, FAST, FAST, FAST, 2e-12, 1e-18, FAST)
+    amplifier = equations.Amplifier(voltage, current, FAST, FAST, FAST, 2e-12, 1e-18, FAST, *exponential_gates(current),
+                                    FAST)
     assert amplifier.balance == pytest.approx(0.91, abs=1e-6)
     assert amplifier.transconductance == pytest.approx(2e-3, rel=1e-6)
+
+
+# mirrors at large signal
+
+def test_mirror_currents_along_the_transfer():
+    amplifier = single_pole(limit=20e-6)
+    # sourcing, the inp side's PMOS diode carries twice its quiescent current and the NMOS none
+    assert amplifier.quiescent == pytest.approx(10e-6)
+    assert amplifier.pmos_current[[0, 1000, -1]] == pytest.approx([2.0, 1.0, 0.0], abs=1e-9)
+    assert amplifier.nmos_current[[0, 1000, -1]] == pytest.approx([0.0, 1.0, 2.0], abs=1e-9)
+
+
+def test_each_side_carries_its_own_limit():
+    # 20 uA of source limit and 30 uA of sink limit balance at 12 uA a side
+    amplifier = single_pole(limit=20e-6, sink=30e-6)
+    assert amplifier.quiescent == pytest.approx(12e-6)
+    assert amplifier.quiescent * amplifier.pmos_current[[0, -1]] == pytest.approx([20e-6, 0.0], abs=1e-12)
+    assert amplifier.quiescent * amplifier.nmos_current[[0, -1]] == pytest.approx([0.0, 30e-6], abs=1e-12)
+
+
+def test_transconductance_of_a_square_law_diode():
+    # I = ((V - 0.5)/0.2)^2 of its quiescent current, so gm follows the square root of I
+    gate = np.linspace(0.5, 0.84, 341)
+    current = ((gate - 0.5) / 0.2) ** 2
+    grid, ratio = equations.transconductance_ratio(current, gate)
+    assert np.interp([0.25, 1.0, 2.25], grid, ratio) == pytest.approx([0.5, 1.0, 1.5], rel=1e-2)
+
+
+def test_transconductance_of_a_pmos_diode_in_weak_inversion():
+    # the gate falls as the current rises, and gm follows I
+    current = np.linspace(0.0, 2.0, 201)
+    gate = 1.0 - 0.035 * np.log(np.maximum(current, 1e-6))
+    grid, ratio = equations.transconductance_ratio(current, gate)
+    assert np.interp([0.1, 0.5, 1.8], grid, ratio) == pytest.approx([0.1, 0.5, 1.8], rel=2e-2)
+
+
+def test_transconductance_needs_the_quiescent_current_and_a_moving_gate():
+    with pytest.raises(ValueError):
+        equations.transconductance_ratio(np.linspace(0.0, 0.8, 81), np.linspace(0.9, 0.7, 81))
+    with pytest.raises(ValueError):
+        equations.transconductance_ratio(np.linspace(0.0, 2.0, 201), np.full(201, 0.8))
 
 
 # gain
@@ -213,7 +320,8 @@ def test_settling_time_takes_the_slower_step_both_ways():
     slow_up = known_blocks(sources=(60e-6,) * 3, sinks=(140e-6,) * 3)
     even = known_blocks()
     assert held.settling_time(slow_down) > held.settling_time(even) + 10e-9
-    assert held.settling_time(slow_up) == pytest.approx(held.settling_time(slow_down), rel=1e-3)
+    # the pedestal adds about 1 % to the step up
+    assert held.settling_time(slow_up) == pytest.approx(held.settling_time(slow_down), rel=2e-2)
 
 
 def test_largest_difference_in_both_orders():
@@ -277,11 +385,13 @@ def test_noise_density_of_a_bad_file_fails(case):
 
 
 def test_transfer_curve_of_a_good_file():
-    voltage, current = blocks.transfer_curve(CASES / "transfer_good.txt")
-    assert current[0] > 0 > current[-1]
+    voltage, current, pmos_gate, nmos_gate = blocks.transfer_curve(CASES / "transfer_good.txt")
+    assert len(voltage) == 71 and current[0] > 0 > current[-1]
+    assert pmos_gate[0] == pytest.approx(0.727701017) and nmos_gate[-1] == pytest.approx(0.935203579)
 
 
-@pytest.mark.parametrize("case", ["transfer_reversed.txt", "noise_short.txt", "none.txt"])
+@pytest.mark.parametrize("case", ["transfer_reversed.txt", "transfer_without_gates.txt", "transfer_sweeps_differ.txt",
+                                  "noise_short.txt", "none.txt"])
 def test_transfer_curve_of_a_bad_file_fails(case):
     with pytest.raises(blocks.BlockError):
         blocks.transfer_curve(CASES / case)
