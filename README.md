@@ -21,8 +21,8 @@ transistors.
                                   |             vcm --(+)     |              |
                                   +---- S_flip (bootsw, p2, tracks vout) ----+
                                                               Cc 16 pF + Rz
- clk, hold_req --> phasegen --> p1e, p1, p2 and complements
- ibias --> bias --> vbn --> OTA tail          vout, vbn --> tmux --> atest
+ clk, hold_req, pd --> phasegen --> p1e, p1, p2 and complements, pbias
+ ibias, pd --> bias --> vbn --> OTA tail      vout, bias replica on pbias --> tmux --> atest
 ```
 
 ## Ports
@@ -32,7 +32,8 @@ transistors.
 | vdd, vss | supply | 1.62 to 1.98 V |
 | clk | input | 2 MHz, high is track (270 ns), low is hold (230 ns) |
 | hold_req | input | high stretches the hold; change it only on a falling clk edge |
-| atest_en, atest_sel | input | test pin enable and select (low selects vout, high selects vbn) |
+| pd | input | high powers the IP down, low in normal use |
+| atest_en, atest_sel | input | test pin enable and select (low selects vout, high selects the bias replica) |
 | ibias | input | 10 uA into the pin |
 | vcm | input | 0.9 V common-mode level |
 | vin | input | 0.5 to 1.3 V, from up to 1 kOhm |

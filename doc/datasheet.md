@@ -24,8 +24,8 @@ gain.
                                   |             vcm --(+)     |              |
                                   +---- S_flip (bootsw, p2, tracks vout) ----+
                                                               Cc 16 pF + Rz
- clk, hold_req --> phasegen --> p1e, p1, p2 and complements
- ibias --> bias --> vbn --> OTA tail          vout, vbn --> tmux --> atest
+ clk, hold_req, pd --> phasegen --> p1e, p1, p2 and complements, pbias
+ ibias, pd --> bias --> vbn --> OTA tail      vout, bias replica on pbias --> tmux --> atest
  clk, rst_n, test_en, bias_sel, count --> crehold_seq --> hold_req, atest_en, atest_sel
 ```
 
@@ -42,7 +42,8 @@ m = 11 of 4/1 um units) with 1:3 mirrors, and Cc sits in series with a res_high_
 | clk | input | 2 MHz clock, high is track (270 ns), low is hold (230 ns) |
 | hold_req | input | high stretches the hold; from `crehold_seq`, changes only after a falling clk edge |
 | atest_en | input | connects the test pin; from `crehold_seq`, changes only after a rising clk edge |
-| atest_sel | input | low selects `vout`, high selects `vbn`; from `crehold_seq` |
+| atest_sel | input | low selects `vout`, high selects the bias replica; from `crehold_seq` |
+| pd | input | high powers the IP down, low in normal use; may change at any time |
 | ibias | input | 10 uA bias current into the pin |
 | vcm | input | 0.9 V common-mode level, drives gates only |
 | vin | input | 0.5 to 1.3 V, from up to 1 kOhm |
@@ -57,7 +58,7 @@ logic and placed beside the IP.
 | clk | input | the IP's clock |
 | rst_n | input | reset, low active, taken on the falling clock edge |
 | test_en | input | test mode |
-| bias_sel | input | high puts `vbn` on the test pin |
+| bias_sel | input | high puts the bias replica on the test pin |
 | count[3:0] | input | stretch in clock periods, taken at the start of each stretch |
 | hold_req, atest_en, atest_sel | output | to the IP's pins of the same names |
 
