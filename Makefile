@@ -71,11 +71,14 @@ pytest: $(PYTHON)
 	mkdir -p $(MPLCONFIGDIR)
 	$(PYTHON) -m pytest -v
 
+# every configuration in signoff/, the drawn blocks first; all run even when one fails
+CONFIGS := signoff/core.toml signoff/sampler.toml signoff/blocks.toml $(CONFIG)
 signoff: $(PYTHON) layout $(SEQUENCER)
-	signoff run signoff/core.toml
-	signoff run $(CONFIG)
-	@echo "open items (signoff/pending):"
-	@cat signoff/pending
+	@listed="$$(ls signoff/*.toml | grep -v '\.limits\.toml$$' | sort)"; \
+	wanted="$$(echo $(CONFIGS) | tr ' ' '\n' | sort)"; \
+	[ "$$listed" = "$$wanted" ] || { echo "error: signoff/ holds $$listed, the Makefile runs $$wanted"; exit 1; }
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # run the sequencer's benches in Icarus
 seq:
