@@ -5,7 +5,7 @@ PYTHON_EXE ?= /opt/eda/bin/python
 CONFIG := signoff/crehold.toml
 SIM := build/signoff/crehold.sim.function/spec/function/tt
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS := ota bias
+CELLS := ota bias bootsw fliparound
 SEQUENCER := build/seq/crehold_seq.vvp
 
 # keep pip and matplotlib out of HOME, which may be empty
@@ -23,7 +23,7 @@ $(PYTHON): requirements.txt
 	.venv/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	touch $(PYTHON)
 
-# draw the OTA and bias from their Magic scripts
+# draw the core and the sampler from their Magic scripts
 layout: $(CELLS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
@@ -31,6 +31,9 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	rm -f $@
 	cd build/layout && $(MAGIC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1 || (cat $*.log; exit 1)
 	test -s $@ || (cat build/layout/$*.log; exit 1)
+
+# fliparound reads the drawn bootsw and places it three times
+build/layout/fliparound.gds: build/layout/bootsw.gds
 
 # compile the sequencer for ngspice's d_cosim
 # Without a time unit Icarus counts in seconds, and d_cosim never moves its outputs, so the
@@ -48,8 +51,12 @@ $(SEQUENCER): rtl/crehold_seq.sv
 sequencer: $(SEQUENCER)
 
 # picture each drawn cell
+# The sampler's MIM via arrays make large files, so its pictures are narrower.
+PLOT_WIDTH = 900
+PLOT_WIDTH_bootsw = 600
+PLOT_WIDTH_fliparound = 600
 layout-plots: layout
-	$(foreach cell,$(CELLS),$(PYTHON_EXE) doc/plots/layout.py build/layout/$(cell).gds doc/plots/$(cell)_layout.png &&) true
+	$(foreach cell,$(CELLS),$(PYTHON_EXE) doc/plots/layout.py build/layout/$(cell).gds doc/plots/$(cell)_layout.png $(or $(PLOT_WIDTH_$(cell)),$(PLOT_WIDTH)) &&) true
 
 # run the function bench at tt and plot it
 sim: $(PYTHON) layout $(SEQUENCER)
@@ -66,6 +73,7 @@ pytest: $(PYTHON)
 
 signoff: $(PYTHON) layout $(SEQUENCER)
 	signoff run signoff/core.toml
+	signoff run signoff/sampler.toml
 	signoff run $(CONFIG)
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending

@@ -1,5 +1,6 @@
 """Capacitance between two nets of an extracted cell"""
 
+import argparse
 import os
 import re
 import sys
@@ -50,13 +51,37 @@ def coupling(path, cell, first, second):
     return total
 
 
-def main():
+def total_coupling(path, cell, net, others):
+    if not others:
+        raise ValueError(f"no nets given to couple with {net}")
+    if net in others or len(set(others)) != len(others):
+        raise ValueError(f"nets repeated in {net} against {' '.join(others)}, which would count twice")
+    return sum(coupling(path, cell, net, other) for other in others)
+
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--cell", default="ota")
+    parser.add_argument("--figure", nargs="+", action="append", metavar="NAME NET OTHER",
+                        help="print NAME, the capacitance in fF from NET to the OTHER nets together")
+    args = parser.parse_args(argv)
+    if args.figure is None:
+        args.figure = [["cxv_ff", "inn", "out"]]
+    for figure in args.figure:
+        if len(figure) < 3:
+            parser.error(f"--figure {' '.join(figure)} needs a name, a net and at least one other net")
+    return args
+
+
+def main(argv=None):
+    args = arguments(argv)
     path = os.environ.get("SIGNOFF_NETLIST")
     if not path:
         sys.exit("SIGNOFF_NETLIST is not set")
-    print(f"reading {path}")
-    farads = coupling(path, "ota", "inn", "out")
-    print(f"cxv_ff = {farads * 1e15:.4g}")
+    print(f"reading {args.cell} from {path}")
+    for name, net, *others in args.figure:
+        farads = total_coupling(path, args.cell, net, others)
+        print(f"{name} = {farads * 1e15:.4g}")
 
 
 if __name__ == "__main__":

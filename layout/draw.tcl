@@ -12,6 +12,22 @@ proc via1 {x y} {
     sky130::via1_draw
 }
 
+# via1 from a vertical metal1 stub onto a horizontal metal2 strap
+# The wider enclosures run along each wire, so the landing stays 0.26 um wide
+# across a stripe next to its neighbour.
+proc via1v {x y} {
+    box [expr {$x - 0.13}]um [expr {$y - 0.13}]um [expr {$x + 0.13}]um [expr {$y + 0.13}]um
+    paint via1
+    box grow n 0.05um
+    box grow s 0.05um
+    paint m1
+    box grow n -0.05um
+    box grow s -0.05um
+    box grow e 0.05um
+    box grow w 0.05um
+    paint m2
+}
+
 proc via2 {x y} {
     box [expr {$x - 0.14}]um [expr {$y - 0.14}]um [expr {$x + 0.14}]um [expr {$y + 0.14}]um
     sky130::via2_draw
@@ -22,11 +38,11 @@ proc via3 {x y} {
     sky130::via3_draw
 }
 
-# stack from metal1 up to the given metal
+# stack from metal1 (or the given bottom metal) up to the given metal
 # The metal3 square keeps the landing above the minimum area.
-proc stack {x y top} {
-    via1 $x $y
-    if {$top >= 3} {
+proc stack {x y top {bottom 1}} {
+    if {$bottom <= 1} {via1 $x $y}
+    if {$top >= 3 && $bottom <= 2} {
         via2 $x $y
         rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     }
@@ -79,15 +95,33 @@ proc bounds {name} {
     return $values
 }
 
+# flip a placed instance left to right in its own place
+proc mirror {name} {
+    lassign [bounds $name] left bottom
+    select cell $name
+    sideways
+    select clear
+    lassign [bounds $name] shifted
+    select cell $name
+    move e [expr {$left - $shifted}]um
+    select clear
+}
+
+# finger pitch of a multi-finger device
+# Below 0.19 um the contact stripes, not the gate, set the pitch.
+proc pitch {length} {
+    return [expr {max($length + 0.29, 0.48)}]
+}
+
 # x of source-drain stripe k of an nf-finger device centred at x
 proc stripe {x length fingers k} {
-    return [expr {$x + ($k - $fingers / 2.0) * ($length + 0.29)}]
+    return [expr {$x + ($k - $fingers / 2.0) * [pitch $length]}]
 }
 
 # join the gate contacts above (side 1) or below (side -1) a device
 # The bar overlaps every finger's contact and stays 0.21 um clear of the stripes.
 proc gatebar {x y width length fingers side} {
-    set half [expr {$fingers * ($length + 0.29) / 2.0 - 0.145}]
+    set half [expr {$fingers * [pitch $length] / 2.0 - 0.145}]
     set near [expr {$y + $side * ($width / 2.0 + 0.21)}]
     set far [expr {$y + $side * ($width / 2.0 + 0.39)}]
     rect m1 [expr {$x - $half}] [expr {min($near, $far)}] [expr {$x + $half}] [expr {max($near, $far)}]

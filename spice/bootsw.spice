@@ -4,7 +4,11 @@
 
 * main switch
 * 10/0.15 um keeps S_rst under 200 Ohm at ss_cold and 260 Ohm at ss_hot at a = 1.3 V
-xmain a g b vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* drawn as four single 2.5 um fingers, mirrored in pairs as b|a a|b b|a a|b
+xmain1 a g b vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmain2 a g b vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmain3 a g b vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmain4 a g b vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * bootstrap capacitor
 xcboot top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -41,12 +45,5 @@ xpgbalance pg onb pg vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 
 * turn-off. The cascode at vdd keeps the boosted gate's swing off the pull-down's oxide.
 xcascode g vdd mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgateoff mid onb bot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire estimates
-cwg g vss 3f
-cwtop top vss 3f
-cwbot bot vss 3f
-cwpg pg vss 1f
-cwmid mid vss 1f
 
 .ends bootsw

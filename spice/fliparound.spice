@@ -3,8 +3,10 @@
 .subckt fliparound vin x b vout p1e p1eb p1 p1b p2 p2b vdd vss
 
 * sampling capacitor
-* 31.5 x 31.5 um gives 2 pF, top plate at x
-xcs x b sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* Two 22.27 um units give the 2 pF of one 31.5 um plate within the generator's 30 um.
+* Their top plates carry x, so the bottom plates on b face the substrate.
+xcs1 x b sky130_fd_pr__cap_mim_m3_1 w=22.27 l=22.27
+xcs2 x b sky130_fd_pr__cap_mim_m3_1 w=22.27 l=22.27
 
 * input switch
 xsin vin b p1 p1b vdd vss bootsw
@@ -14,10 +16,5 @@ xsrst vout x p1e p1eb vdd vss bootsw
 
 * flip switch
 xsflip vout b p2 p2b vdd vss bootsw
-
-* wire estimates
-* The bottom plate on metal3 carries most of the parasitic to substrate.
-cwx x vss 5f
-cwb b vss 20f
 
 .ends fliparound

@@ -73,3 +73,68 @@ def test_unterminated_cell_fails(tmp_path):
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(stress.StressError):
         coupling.coupling(tmp_path / "none.spice", "ota", "inn", "out")
+
+
+SAMPLER = """* extracted
+.subckt fliparound vin x b vout p1e p1eb p1 p1b p2 p2b vdd vss
+X0 x b sky130_fd_pr__cap_mim_m3_1 l=22.27 w=22.27
+Cw0 vout x 4.8e-16
+Cw1 x p1e 0.1f
+Cw2 p1eb x 2e-17
+Cw3 x p2 0.3f
+Cw4 p1 vout 5f
+Cw5 x vss 3.7f
+.ends
+"""
+
+
+def test_phase_lines_sum(tmp_path):
+    path = write(tmp_path, SAMPLER)
+    phases = ["p1e", "p1eb", "p1", "p1b", "p2", "p2b"]
+    assert coupling.total_coupling(path, "fliparound", "x", phases) == pytest.approx(0.42e-15)
+    assert coupling.total_coupling(path, "fliparound", "x", ["vout"]) == pytest.approx(0.48e-15)
+
+
+def test_repeated_or_no_nets_fail(tmp_path):
+    path = write(tmp_path, SAMPLER)
+    for others in ([], ["p2", "p2"], ["x", "p2"]):
+        with pytest.raises(ValueError):
+            coupling.total_coupling(path, "fliparound", "x", others)
+
+
+def test_missing_phase_net_fails(tmp_path):
+    with pytest.raises(ValueError):
+        coupling.total_coupling(write(tmp_path, SAMPLER), "fliparound", "x", ["p1e", "p3"])
+
+
+def test_command_prints_each_figure(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(write(tmp_path, SAMPLER)))
+    coupling.main(["--cell", "fliparound", "--figure", "x_vout_ff", "x", "vout",
+                   "--figure", "phase_x_ff", "x", "p1e", "p1eb", "p1", "p1b", "p2", "p2b"])
+    printed = capsys.readouterr().out
+    assert "x_vout_ff = 0.48\n" in printed
+    assert "phase_x_ff = 0.42\n" in printed
+
+
+def test_command_defaults_to_the_ota(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(write(tmp_path, NETLIST)))
+    coupling.main([])
+    assert "cxv_ff = 0.65\n" in capsys.readouterr().out
+
+
+def test_command_garbled_value_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(write(tmp_path, SAMPLER.replace("0.3f", "0.3ff?"))))
+    with pytest.raises(ValueError):
+        coupling.main(["--cell", "fliparound", "--figure", "phase_x_ff", "x", "p2"])
+
+
+def test_command_short_figure_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(write(tmp_path, SAMPLER)))
+    with pytest.raises(SystemExit):
+        coupling.main(["--cell", "fliparound", "--figure", "x_vout_ff", "x"])
+
+
+def test_command_without_netlist_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(SystemExit):
+        coupling.main([])

@@ -26,6 +26,6 @@ def draw(gds_path, png_path, width=900):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: layout.py CELL.gds CELL.png")
-    draw(sys.argv[1], sys.argv[2])
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: layout.py CELL.gds CELL.png [WIDTH]")
+    draw(sys.argv[1], sys.argv[2], *[int(width) for width in sys.argv[3:]])
