@@ -25,6 +25,20 @@ vinput source 0 pwl(0 0.9
 + 4800n 0.6 4805n 1.2
 + 5300n 1.2 5305n 1.0)
 
+* probes on the boosted gates and Cboot tops
+* The extracted sampler names these nets flat (xsin_g), the schematic nests them (xsin.g).
+* Only one of the two exists in a run, so each probe takes 1 Ohm to both and carries no current.
+.subckt probe node nested flat
+rnested node nested 1
+rflat node flat 1
+.ends probe
+xprobegatein probe_gate_in xdut.xsampler.xsin.g xdut.xsampler.xsin_g probe
+xprobegaterst probe_gate_rst xdut.xsampler.xsrst.g xdut.xsampler.xsrst_g probe
+xprobegateflip probe_gate_flip xdut.xsampler.xsflip.g xdut.xsampler.xsflip_g probe
+xprobebootin probe_boot_in xdut.xsampler.xsin.top xdut.xsampler.xsin_top probe
+xprobebootrst probe_boot_rst xdut.xsampler.xsrst.top xdut.xsampler.xsrst_top probe
+xprobebootflip probe_boot_flip xdut.xsampler.xsflip.top xdut.xsampler.xsflip_top probe
+
 .control
 tran 0.05n 6000n 0 0.1n
 
@@ -55,12 +69,12 @@ end
 
 * states at the first counted hold
 meas tran vbn_first find v(xdut.vbn) at=2400n
-meas tran gate_in find v(xdut.xsampler.xsin.g) at=2400n
-meas tran gate_rst find v(xdut.xsampler.xsrst.g) at=2400n
-meas tran gate_flip find v(xdut.xsampler.xsflip.g) at=2400n
-meas tran boot_in find v(xdut.xsampler.xsin.top) at=2400n
-meas tran boot_rst find v(xdut.xsampler.xsrst.top) at=2400n
-meas tran boot_flip find v(xdut.xsampler.xsflip.top) at=2400n
+meas tran gate_in find v(probe_gate_in) at=2400n
+meas tran gate_rst find v(probe_gate_rst) at=2400n
+meas tran gate_flip find v(probe_gate_flip) at=2400n
+meas tran boot_in find v(probe_boot_in) at=2400n
+meas tran boot_rst find v(probe_boot_rst) at=2400n
+meas tran boot_flip find v(probe_boot_flip) at=2400n
 echo "samples discarded: 3"
 echo "at the first counted hold: vbn $&vbn_first V"
 echo "at the first counted hold: gates $&gate_in $&gate_rst $&gate_flip V (S_in S_rst S_flip)"

@@ -16,15 +16,15 @@ set top_edge 21.6
 
 # ---- main switch
 # Four single 2.5 um fingers, mirrored in pairs as b|a a|b b|a a|b, so each gate has its
-# contact above and one bar joins them. Contacts cover half of each stripe, and metal1
-# only the upper quarter of an a stripe and the lower quarter of a b stripe, so the
-# facing stripes of S_rst put under 0.5 fF between X and vout instead of 1.5 fF.
+# contact above and one bar joins them. Metal1 covers only the upper 40 % of an a stripe
+# and the lower 40 % of a b stripe, so the stripes of S_rst face each other in local
+# interconnect alone, which puts 0.95 fF between X and vout instead of 1.8 fF.
 set main_x 9.0
 set main_y 2.9
 set first [expr {$main_x - 1.5}]
 for {set k 0} {$k < 4} {incr k} {
     device sky130_fd_pr__nfet_01v8 main$k [expr {$first + $k}] $main_y w 2.5 l 0.15 nf 1 guard 0 \
-        botc 0 diffcov 50 viadrn -25 viasrc +25
+        botc 0 viadrn -40 viasrc +40
     if {$k % 2 == 0} {mirror main$k}
 }
 rect m1 [expr {$first - 0.145}] [expr {$main_y + 1.46}] [expr {$first + 3.145}] [expr {$main_y + 1.64}]
