@@ -53,7 +53,7 @@ sequencer: $(SEQUENCER)
 # picture each drawn cell
 # The sampler's MIM via arrays make large files, so its pictures are narrower.
 PLOT_WIDTH = 900
-PLOT_WIDTH_bootsw = 600
+PLOT_WIDTH_bootsw = 500
 PLOT_WIDTH_fliparound = 600
 layout-plots: layout
 	$(foreach cell,$(CELLS),$(PYTHON_EXE) doc/plots/layout.py build/layout/$(cell).gds doc/plots/$(cell)_layout.png $(or $(PLOT_WIDTH_$(cell)),$(PLOT_WIDTH)) &&) true

@@ -58,11 +58,14 @@ flow on sky130hd at the slow and fast corners with a 5 % derate (`flow/run.sh`).
 
 ## Drawn core
 
-The OTA (with Cc and Rz) and the bias mirror are drawn in Magic by `layout/ota.tcl` and
-`layout/bias.tcl`, which place the kit's device generators and wire them by coordinates.
-`make layout` builds both into `build/layout/`, and `signoff/core.toml` checks them with
-Magic's and KLayout's DRC, netgen LVS and C-only extraction. Every bench of
-`signoff/crehold.toml` simulates their extracted netlists in place of the schematics.
+The OTA (with Cc and Rz), the bias mirror and the sampler (the bootstrapped switch and the
+flip-around network) are drawn in Magic by `layout/ota.tcl`, `layout/bias.tcl`,
+`layout/bootsw.tcl` and `layout/fliparound.tcl`, which place the kit's device generators and
+wire them by coordinates. `make layout` builds them into `build/layout/`, fliparound after
+bootsw, whose GDS it places three times. `signoff/core.toml` checks the OTA and bias, and
+`signoff/sampler.toml` the two sampler cells, with Magic's and KLayout's DRC, netgen LVS and
+C-only extraction. Every bench of `signoff/crehold.toml` simulates their extracted netlists
+in place of the schematics.
 
 | Group | Arrangement |
 |---|---|
@@ -71,22 +74,38 @@ Magic's and KLayout's DRC, netgen LVS and C-only extraction. Every bench of
 | NMOS mirror | one row of twelve halves, A B C D E F F E D C B A, in its own substrate ring |
 | tail | five 20/2 um fingers in one row, in its own substrate ring |
 | Cc and Rz | nine 29.83 um MIM units left of the mirrors, bottom plate on the Rz node, nothing of the pair or the mirror nodes under it |
+| bootsw main switch | four single 2.5/0.15 um fingers mirrored in pairs (b a a b b a a b), one gate bar fed from its middle, metal1 on 40 % of each stripe |
+| bootsw devices | one row, the devices on the boosted gate around one short gate column, Cboot over the row, the divider over the straps beside the gate strap |
+| Cs | two 22.27 um MIM units in fliparound, the left one mirrored, top plates (X) joined by one metal4 bridge, bottom plates (B) joined on metal3 |
+| switches | one bootsw placed three times above Cs, S_rst over the bridge, S_in and S_flip over the bottom plates, their substrate taps joined into one vss line between Cs and every phase line |
 
 The schematic holds exactly the drawn devices, one instance a finger, with the pair's
 shorted dummies and the MIM units, and the drawn blocks carry no wire estimates. The
 capacitance between `inn` (X) and `out`, which adds `Cxv/Cs` to the gain error, is read from
-the simulated netlist as the own row `ota_cxv`.
+the simulated netlist as the own row `ota_cxv`. In the sampler the same script reads the
+capacitance from X to `vout` (own row `sampler_cxv`, 0.95 fF, mostly the facing stripes of
+S_rst) and the sum from the six phase lines onto X (own row `sampler_phase_x`, 0 fF), and
+S_rst's on-resistance reads 299.9 Ohm at ss_hot against 300 Ohm (`switch_ron_rst`), all from
+`signoff run signoff/sampler.toml` at commit 8e09313. The margin on the on-resistance is
+small, as the design note on the boost lost to the drawn gate node explains.
+
+The function and offset decks probe the sampler's inner nets through `xdut`, a level that
+signoff does not rename when it extracts fliparound (`xsin.g` becomes `xsin_g`), so each probe
+reaches its net under both names.
 
 | Cell | Area (um2) | Source |
 |---|---|---|
 | ota | 35,003 | drawn, `ota.area_um2` of `signoff run signoff/core.toml` |
 | bias | 2,921 | drawn, `bias.area_um2` |
-| fliparound (Cs and three bootsw) | about 2,100 | estimate: 2 pF of MIM at 1,200 um2 and about 300 um2 a switch |
+| bootsw | 468 | drawn, `bootsw.area_um2` of `signoff run signoff/sampler.toml`, three of them inside fliparound |
+| fliparound (Cs and three bootsw) | 3,151 | drawn, `fliparound.area_um2` |
 | phasegen | about 2,600 | estimate: about 120 small devices, ten 20/2 um units and 75 um2 of MIM |
 | tmux | about 900 | estimate: two 160 um transmission gates, a 2 kOhm res_high_po and the break-before-make logic |
-| whole IP | about 50,000 | the sum with 15 % for the top-level wiring, which is not drawn |
+| whole IP | about 51,000 | the sum with 15 % for the top-level wiring, which is not drawn |
 
 ![OTA layout](doc/plots/ota_layout.png)
+
+![Flip-around network layout](doc/plots/fliparound_layout.png)
 
 ## Results
 
@@ -177,9 +196,9 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the
 | Command | What it does |
 |---|---|
 | `make sim` | draws the core, runs the function bench at tt and draws `doc/plots/function_tt.png` (vin, vout and the phases) |
-| `make test` | runs the unit tests, draws the core, runs `signoff run` on `signoff/core.toml` and `signoff/crehold.toml`, and prints `signoff/pending` |
-| `make layout` | builds `build/layout/ota.gds` and `build/layout/bias.gds` from their Magic scripts |
-| `make layout-plots` | redraws `doc/plots/ota_layout.png` and `doc/plots/bias_layout.png` |
+| `make test` | runs the unit tests, draws the core and the sampler, runs `signoff run` on `signoff/core.toml`, `signoff/sampler.toml` and `signoff/crehold.toml`, and prints `signoff/pending` |
+| `make layout` | builds the OTA, bias, bootsw and fliparound GDS in `build/layout/` from their Magic scripts |
+| `make layout-plots` | redraws `doc/plots/CELL_layout.png` for each drawn cell |
 | `make mismatch` | runs the offset, held and psrr benches under mismatch at the slow and fast corners and rewrites `doc/mismatch.md` |
 | `make crossings` | runs each block bench at the crossings of the supply, temperature and passive ranges and rewrites `doc/crossings.md` |
 | `make sizing` | characterises the kit devices at every corner and rebuilds `doc/sizing-table.md` |
@@ -209,9 +228,9 @@ longer.
 | tb/ | the sequencer's Icarus bench, reset test and their script |
 | flow/ | the sequencer's stock-flow script, constraints and figure reader |
 | model/ | the Python model, its block decks, its command bench and the long records |
-| layout/ | the Magic scripts that draw the OTA and the bias mirror |
+| layout/ | the Magic scripts that draw the OTA, the bias mirror, the bootstrapped switch and the flip-around network |
 | benches/ | ngspice decks and their post scripts |
 | sizing/ | the inversion-level sizing code and its characterisation decks |
-| signoff/ | the sign-off configurations (crehold for the whole circuit, core for the drawn OTA and bias), the locked limits and the open list |
+| signoff/ | the sign-off configurations (crehold for the whole circuit, core for the drawn OTA and bias, sampler for the drawn switch and flip-around network), the locked limits and the open list |
 | tests/ | unit tests, their cases and the planted faults |
 | doc/ | datasheet, tester procedure, design review, design notes, attempt records, sizing, mismatch, crossings and model tables, and plots |
