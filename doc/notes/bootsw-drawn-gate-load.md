@@ -12,4 +12,4 @@ Capacitance from the boosted gate g to a node that does not rise with it shares 
 
 The devices on g sit together around one short column that stops at the g strap, the two devices gated by g take their contact from below, and the divider lies over the straps beside that strap. The main switch is four single fingers mirrored in pairs, so one gate bar serves all four. The g strap runs between mid and top, which rise with g. S_rst now reads 299.9 Ohm at ss_hot (`signoff run signoff/sampler.toml`, commit 8e09313).
 
-The margin is under 1 Ohm. What is left on g is mostly the divider's own plates and the devices, so a wider margin needs a smaller divider, a change to the schematic's sizes. Note that the extraction that signoff runs is C only. An RC extraction of the same layout (`parasitics = "rc"`, outside sign-off) reads 328 Ohm at ss_hot, from the resistance of the stripes, vias and straps.
+The margin is under 1 Ohm. What is left on g is mostly the divider's own plates and the devices, so a wider margin needs a smaller divider, a change to the schematic's sizes. Note that the extraction that signoff runs is C only. The switch bench on an RC extraction of the same layout reads 328 Ohm at ss_hot, from the resistance of the stripes, vias and straps (`signoff sim` with `parasitics = "rc"` on both cells in a copy of `signoff/sampler.toml`, commit 8e09313, outside sign-off).

@@ -10,4 +10,4 @@ The drain and source stripes of a switch face each other across every finger, so
 
 ## Fix
 
-Metal1 covers only the upper 40 % of an `a` stripe and the lower 40 % of a `b` stripe (the generator's `viadrn -40` and `viasrc +40`), so the metal of facing stripes no longer overlaps and only their local interconnect faces. X to vout in the extracted fliparound is 0.95 fF (`signoff run signoff/sampler.toml`, commit 8e09313). Covering half the contacts as well (`diffcov 50`) brought it to 0.58 fF, but in an RC extraction it added about 40 Ohm to S_rst at ss_hot, against 5 Ohm for the shorter metal alone, so the contacts stay whole.
+Metal1 covers only the upper 40 % of an `a` stripe and the lower 40 % of a `b` stripe (the generator's `viadrn -40` and `viasrc +40`), so the metal of facing stripes no longer overlaps and only their local interconnect faces. X to vout in the extracted fliparound is 0.95 fF (`signoff run signoff/sampler.toml`, commit 8e09313). Covering half the contacts as well (`diffcov 50`) brought it to 0.58 fF, but it added about 40 Ohm to S_rst at ss_hot, against 5 Ohm for the shorter metal alone, so the contacts stay whole. Both figures come from the switch bench on RC extractions of the two drawings, which the C-only extraction of sign-off does not show.
