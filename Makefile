@@ -4,7 +4,7 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/crehold.toml
 SIM := build/signoff/crehold.sim.function/spec/function/tt
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS := ota bias phasegen
+CELLS := ota bias bootsw fliparound phasegen
 SEQUENCER := build/seq/crehold_seq.vvp
 
 # keep pip and matplotlib out of HOME, which may be empty
@@ -34,6 +34,9 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 # the phase generator reads its driver cell's GDS and places it three times
 build/layout/phasegen.gds: build/layout/phasegen_driver.gds
 
+# fliparound reads the drawn bootsw and places it three times
+build/layout/fliparound.gds: build/layout/bootsw.gds
+
 # compile the sequencer for ngspice's d_cosim
 # Without a time unit Icarus counts in seconds, and d_cosim never moves its outputs, so the
 # command file gives one. ngspice's libvvp runs only files of its own Icarus release, and
@@ -51,12 +54,16 @@ sequencer: $(SEQUENCER)
 
 # picture each drawn cell
 # PYTHON_EXE comes from the environment and must have the klayout module.
-# The phase generator's many small devices make a large picture at the usual width.
-WIDTH_phasegen := 600
+# The phase generator's many small devices and the sampler's MIM via arrays make large
+# pictures at the usual width.
+PLOT_WIDTH = 900
+PLOT_WIDTH_bootsw = 500
+PLOT_WIDTH_fliparound = 600
+PLOT_WIDTH_phasegen = 600
 layout-plots: layout
 	@test -n "$(PYTHON_EXE)" || { echo "error: PYTHON_EXE is not set; point it at a Python that has the klayout module"; exit 1; }
 	@"$(PYTHON_EXE)" -c "import klayout.lay" || { echo "error: $(PYTHON_EXE) has no klayout module"; exit 1; }
-	$(foreach cell,$(CELLS),"$(PYTHON_EXE)" doc/plots/layout.py build/layout/$(cell).gds doc/plots/$(cell)_layout.png $(WIDTH_$(cell)) &&) true
+	$(foreach cell,$(CELLS),"$(PYTHON_EXE)" doc/plots/layout.py build/layout/$(cell).gds doc/plots/$(cell)_layout.png $(or $(PLOT_WIDTH_$(cell)),$(PLOT_WIDTH)) &&) true
 
 # run the function bench at tt and plot it
 sim: $(PYTHON) layout $(SEQUENCER)
