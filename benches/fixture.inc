@@ -1,6 +1,5 @@
 * Crehold bench fixture
 
-.include spice/fliparound.spice
 .include spice/crehold.spice
 
 * supplies and bench references

@@ -1,7 +1,6 @@
 * Crehold loop gain in track and hold
 
 .option num_threads=1
-.include spice/fliparound.spice
 
 * supplies and bench references
 vsupply vdd 0 {vdd}

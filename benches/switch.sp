@@ -1,7 +1,6 @@
 * Crehold switch bench
 
 .option num_threads=1
-.include spice/fliparound.spice
 
 * supplies
 vdd vdd 0 {vdd}

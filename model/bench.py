@@ -43,23 +43,40 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def schematic_figures():
-    """Sizes and wire estimates of the blocks that are simulated as schematics."""
+def wiring_figures(netlist):
+    """Cs units, the sampler's extracted wiring on X and B, and the top level's estimates.
+
+    The one-switch decks count each switch's own wiring at its b terminal in open_b_ff, so
+    that part is taken out of the sampler's X and B.
+    """
     fliparound = ROOT / "spice" / "fliparound.spice"
     top = ROOT / "spice" / "crehold.spice"
-    cs_w, cs_l = decks.instance_size(fliparound, "xcs", "fliparound")
+    units = [decks.instance_size(fliparound, name, "fliparound") for name in ("xcs1", "xcs2")]
+    if units[0] != units[1]:
+        raise BlockError(f"{fliparound}: the decks place two equal Cs units, but xcs1 and xcs2 differ")
+    cs_w, cs_l = units[0]
     dac_w, dac_l = decks.instance_size(ROOT / "benches" / "fixture.inc", "xdac")
+    sampler = sampler_wiring(netlist)
     return {
         "cs_w": cs_w, "cs_l": cs_l, "dac_w": dac_w, "dac_l": dac_l,
-        "cx_wire": decks.capacitance(fliparound, "fliparound", "x", "vss") + decks.capacitance(top, "crehold", "x", "vss"),
-        "cb_wire": decks.capacitance(fliparound, "fliparound", "b", "vss"),
+        "cxb_wire": sampler["cxb"],
+        "cx_wire": sampler["cx"] + decks.capacitance(top, "crehold", "x", "vss"),
+        "cb_wire": sampler["cb"],
         "cvout_wire": decks.capacitance(top, "crehold", "vout", "vss"),
     }
 
 
+def sampler_wiring(netlist):
+    """Wiring of the extracted sampler between Cs's plates, and from X and B to the rest."""
+    switch_b = decks.net_capacitance(netlist, "bootsw", "b", excluded=("a",))
+    return {"cxb": decks.capacitance(netlist, "fliparound", "x", "b"),
+            "cx": decks.net_capacitance(netlist, "fliparound", "x", excluded=("vout", "b")) - switch_b,
+            "cb": decks.net_capacitance(netlist, "fliparound", "b", excluded=("x", "vin", "vout")) - 2 * switch_b}
+
+
 def netlist_figures(netlist):
-    """X-to-vout coupling and X's wiring in the extracted OTA."""
-    return {"cxv": decks.capacitance(netlist, "ota", "inn", "out"),
+    """X-to-vout coupling in the extracted OTA and sampler, and X's wiring in the OTA."""
+    return {"cxv": decks.capacitance(netlist, "ota", "inn", "out") + decks.capacitance(netlist, "fliparound", "x", "vout"),
             "inn_wiring": decks.net_capacitance(netlist, "ota", "inn", excluded=("out",))}
 
 
@@ -67,14 +84,14 @@ def switch_label(previous, level):
     return f"switch_{previous:g}_{level:g}".replace(".", "")
 
 
-def run_blocks(folder, header, netlist, schematic, cases=CASES):
+def run_blocks(folder, header, netlist, wiring, cases=CASES):
     """Run the bootsw, bias and OTA decks in order, each feeding the next, and leave their logs in the folder."""
     say("bootsw resistance and open capacitance")
     ron = decks.run_deck("ron", folder, header, netlist, RON)
 
     for previous, level in cases:
         say(f"reset switch opening, {level} V after {previous} V")
-        parameters = {key: schematic[key] for key in ("cs_w", "cs_l", "dac_w", "dac_l", "cx_wire", "cb_wire", "cvout_wire")}
+        parameters = {key: wiring[key] for key in ("cs_w", "cs_l", "dac_w", "dac_l", "cxb_wire", "cx_wire", "cb_wire", "cvout_wire")}
         parameters |= {"previous": previous, "input": level}
         decks.run_deck("switch", folder, header, netlist, SWITCH, parameters, switch_label(previous, level))
 
@@ -82,10 +99,10 @@ def run_blocks(folder, header, netlist, schematic, cases=CASES):
     decks.run_deck("bias", folder, header, netlist, BIAS)
 
     say("OTA gain, output current, loops and noise")
-    parameters = {key: schematic[key] for key in ("cs_w", "cs_l", "dac_w", "dac_l", "cvout_wire")}
+    parameters = {key: wiring[key] for key in ("cs_w", "cs_l", "dac_w", "dac_l", "cxb_wire", "cvout_wire")}
     parameters |= {"ron_flip": ron["ron_09_ohm"], "ron_reset": ron["ron_09_ohm"], "ron_input": ron["ron_09_ohm"],
-                   "cx_outside": schematic["cx_wire"] + ron["open_b_ff"] * 1e-15,
-                   "cb_outside": schematic["cb_wire"] + 2 * ron["open_b_ff"] * 1e-15}
+                   "cx_outside": wiring["cx_wire"] + ron["open_b_ff"] * 1e-15,
+                   "cb_outside": wiring["cb_wire"] + 2 * ron["open_b_ff"] * 1e-15}
     decks.run_deck("ota", folder, header, netlist, OTA, parameters)
 
     say("OTA output current against its input")
@@ -121,17 +138,17 @@ def read_blocks(folder, temperature, cases=CASES):
     return figures
 
 
-def build(temperature, schematic, coupling, figures):
+def build(temperature, wiring, coupling, figures):
     """The model's parameters from the block figures."""
     ron, timing, injected, ota = figures["ron"], figures["timing"], figures["injected"], figures["ota"]
     frequency, density = figures["noise"]
     transfers = figures["transfers"]
     cs = ota["cs_pf"] * 1e-12
-    cx = (ota["inn_ff"] + ron["open_b_ff"]) * 1e-15 - coupling["cxv"] + schematic["cx_wire"]
+    cx = (ota["inn_ff"] + ron["open_b_ff"]) * 1e-15 - coupling["cxv"] + wiring["cx_wire"]
     levels = ("05", "09", "13")
     return Blocks(
         temperature=temperature, cs=cs, cx=cx, cxv=coupling["cxv"], load=ota["load_pf"] * 1e-12,
-        cb=schematic["cb_wire"] + 2 * ron["open_b_ff"] * 1e-15,
+        cb=wiring["cb_wire"] + 2 * ron["open_b_ff"] * 1e-15,
         gains_db=tuple(ota[f"gain_{level}_db"] for level in levels),
         sources=tuple(ota[f"source_{level}_ua"] * 1e-6 for level in levels),
         sinks=tuple(ota[f"sink_{level}_ua"] * 1e-6 for level in levels),
@@ -217,11 +234,11 @@ def main():
         say("whole circuit on transistors, 0.5 V then 1.3 V then 0.5 V")
         circuit = decks.start_deck("circuit", folder, header, netlist)
 
-        schematic = schematic_figures()
+        wiring = wiring_figures(netlist)
         coupling = netlist_figures(netlist)
-        run_blocks(folder, header, netlist, schematic)
+        run_blocks(folder, header, netlist, wiring)
         figures = read_blocks(folder, temperature)
-        blocks = build(temperature, schematic, coupling, figures)
+        blocks = build(temperature, wiring, coupling, figures)
         report(figures, coupling, blocks)
 
         # model figures

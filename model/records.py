@@ -86,7 +86,7 @@ def corner_run(corner):
     temperature = float(re.search(r"(?m)^\.temp (\S+)", (folder / "header.spice").read_text())[1])
     figures = bench.read_blocks(folder, temperature)
     coupling = bench.netlist_figures(folder / "cells.spice")
-    blocks = bench.build(temperature, bench.schematic_figures(), coupling, figures)
+    blocks = bench.build(temperature, bench.wiring_figures(folder / "cells.spice"), coupling, figures)
     return blocks, {key: float(value) for key, value in printed.items()}
 
 

@@ -475,3 +475,19 @@ def test_bench_fails_outside_signoff(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert bench.main() == 1
     assert "not set" in capsys.readouterr().err
+
+
+def test_sampler_wiring_leaves_out_what_the_switch_decks_count():
+    print("model: the sampler's X and B wiring, less each switch's own b wiring")
+    path = Path("tests/cases/model/sampler_wiring.spice")
+    wiring = bench.sampler_wiring(path)
+    assert wiring["cxb"] == pytest.approx(90e-15)
+    assert wiring["cx"] == pytest.approx(2.5e-15)
+    assert wiring["cb"] == pytest.approx(17e-15)
+    assert bench.netlist_figures(path)["cxv"] == pytest.approx(1.1e-15)
+
+
+def test_sampler_wiring_without_the_sampler_fails():
+    print("model: a netlist with no extracted sampler")
+    with pytest.raises(blocks.BlockError):
+        bench.sampler_wiring(Path("tests/cases/model/schematic.spice"))

@@ -47,7 +47,9 @@ xmuxhold outhold vdd vss vss vss atesthold vdd vss tmux
 ctesterhold atesthold vss 10p
 rflip outhold bhold {ron_flip}
 cbhold bhold vss {cb_outside}
-xcshold xhold bhold sky130_fd_pr__cap_mim_m3_1 w={cs_w} l={cs_l}
+xcshold1 xhold bhold sky130_fd_pr__cap_mim_m3_1 w={cs_w} l={cs_l}
+xcshold2 xhold bhold sky130_fd_pr__cap_mim_m3_1 w={cs_w} l={cs_l}
+cxbhold xhold bhold {cxb_wire}
 cxhold xhold vss {cx_outside}
 vinjecthold innhold xhold dc 0 ac 0
 iinjecthold 0 xhold dc 0 ac 0
@@ -65,7 +67,9 @@ cwiretrack outtrack vss {cvout_wire}
 xmuxtrack outtrack vdd vss vss vss atesttrack vdd vss tmux
 ctestertrack atesttrack vss 10p
 rreset outtrack xtrack {ron_reset}
-xcstrack xtrack btrack sky130_fd_pr__cap_mim_m3_1 w={cs_w} l={cs_l}
+xcstrack1 xtrack btrack sky130_fd_pr__cap_mim_m3_1 w={cs_w} l={cs_l}
+xcstrack2 xtrack btrack sky130_fd_pr__cap_mim_m3_1 w={cs_w} l={cs_l}
+cxbtrack xtrack btrack {cxb_wire}
 cbtrack btrack vss {cb_outside}
 rinput btrack vintrack {1000 + ron_input}
 vinputtrack vintrack 0 0.9
@@ -73,9 +77,11 @@ cxtrack xtrack vss {cx_outside}
 vinjecttrack inntrack xtrack dc 0 ac 0
 iinjecttrack 0 xtrack dc 0 ac 0
 
-* Cs alone
+* Cs alone, its two units and the extracted wiring between its plates
 vsample sampletop 0 dc 0.4 ac 0
-xsample sampletop vss sky130_fd_pr__cap_mim_m3_1 w={cs_w} l={cs_l}
+xsample1 sampletop vss sky130_fd_pr__cap_mim_m3_1 w={cs_w} l={cs_l}
+xsample2 sampletop vss sky130_fd_pr__cap_mim_m3_1 w={cs_w} l={cs_l}
+cxbsample sampletop vss {cxb_wire}
 
 * a res_high_po like Rz, fed by a current, to check that it makes its thermal noise
 icheck 0 resistor dc 0 ac 1

@@ -35,12 +35,14 @@ xreset vout xswitch p1e p1eb vdd vss bootsw
 rlevel vout x 100meg
 
 * Cs, bottom plate through S_in and the 1 kOhm source
-xcs x b sky130_fd_pr__cap_mim_m3_1 w={cs_w} l={cs_l}
+xcs1 x b sky130_fd_pr__cap_mim_m3_1 w={cs_w} l={cs_l}
+xcs2 x b sky130_fd_pr__cap_mim_m3_1 w={cs_w} l={cs_l}
+cxbwire x b {cxb_wire}
 xinput vin b p1 p1b vdd vss bootsw
 rsource source vin 1k
 vinput source 0 {input}
 
-* loads on vout and the wire estimates of the top level
+* loads on vout, the sampler's extracted wiring and the top level's estimates
 xdac vout vss sky130_fd_pr__cap_mim_m3_1 w={dac_w} l={dac_l}
 cxwire x vss {cx_wire}
 cbwire b vss {cb_wire}
