@@ -1,6 +1,9 @@
 * Test-pin mux bench
 .option num_threads=1
 
+* the bias, for configurations that do not list it
+.include spice/bias.spice
+
 * supply
 vdd vdd 0 {vdd}
 vss vss 0 0

@@ -257,3 +257,67 @@ proc column {channel net} {
     }
     rect m2 [expr {$x - 0.13}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.13}] [tcl::mathfunc::max {*}$ys]
 }
+
+# ---- wide devices and short joins in the rows
+
+# place a multi-finger transistor along a channel edge and tie its supply stripes
+# nets names the stripes from the left. Each bar {net first last strap} joins the gate
+# contacts of fingers first to last and runs down a metal1 strap at x beside the device
+# into the channel. Under 0.26 um the generator puts every other gate contact on the far
+# side, so such a device gets a bar on both sides, joined by the strap.
+proc finger_row {channel kind edge side rail name x w l nets bars} {
+    set fingers [expr {[llength $nets] - 1}]
+    set contacts [expr {$side > 0 ? {topc 1 botc 0} : {topc 0 botc 1}}]
+    device sky130_fd_pr__${kind}fet_01v8 $name $x [expr {$edge - $side * $w / 2.0}] \
+        w $w l $l nf $fingers guard 0 {*}$contacts
+    set faces [expr {$l < 0.26 && $fingers > 1 ? {1 -1} : {1}}]
+
+    # read the finger pitch from the gate area, which interleaved contacts widen
+    load [instance list celldef $name]
+    select top cell
+    set outline [box values]
+    select clear
+    box values {*}$outline
+    select area ${kind}fet
+    set gates [lmap value [select bbox] {magic::i2u $value}]
+    load $::cell
+    set pitch [expr {([lindex $gates 2] - [lindex $gates 0] - $l) / ($fingers - 1)}]
+    set first_stripe [expr {$x - $fingers * $pitch / 2.0}]
+
+    # gate bars out to their straps
+    foreach bar $bars {
+        lassign $bar net first last strap
+        set left [expr {min($first_stripe + $first * $pitch + 0.145, $strap - 0.115)}]
+        set right [expr {max($first_stripe + ($last + 1) * $pitch - 0.145, $strap + 0.115)}]
+        set ends {}
+        foreach face $faces {
+            set base [expr {$face > 0 ? $edge : $edge - $side * $w}]
+            set near [expr {$base + $face * $side * 0.21}]
+            set far [expr {$base + $face * $side * 0.39}]
+            rect m1 $left [expr {min($near, $far)}] $right [expr {max($near, $far)}]
+            lappend ends $far
+        }
+        rect m1 [expr {$strap - 0.115}] [tcl::mathfunc::min {*}$ends] \
+            [expr {$strap + 0.115}] [tcl::mathfunc::max {*}$ends]
+        dict lappend ::terminals($channel) $net [list gate $strap $strap $edge $side]
+    }
+
+    # supply stripes to the rail, the others recorded at their channel ends
+    set k 0
+    foreach net $nets {
+        set stripe [expr {$first_stripe + $k * $pitch}]
+        if {$net in {vdd vss}} {
+            set end [expr {$edge - $side * $w}]
+            rect m1 [expr {$stripe - 0.115}] [expr {min($end, $rail)}] \
+                [expr {$stripe + 0.115}] [expr {max($end, $rail)}]
+        } else {
+            dict lappend ::terminals($channel) $net [list stripe $stripe [expr {$edge - $side * 0.18}]]
+        }
+        incr k
+    }
+}
+
+# join two stripes of a row that face each other across a gap, in metal1 at y
+proc jumper {x1 x2 y} {
+    rect m1 [expr {$x1 - 0.115}] [expr {$y - 0.115}] [expr {$x2 + 0.115}] [expr {$y + 0.115}]
+}
