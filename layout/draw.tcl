@@ -260,12 +260,14 @@ proc column {channel net} {
 
 # ---- wide devices and short joins in the rows
 
-# place a multi-finger transistor along a channel edge and tie its supply stripes
-# nets names the stripes from the left. Each bar {net first last strap} joins the gate
-# contacts of fingers first to last and runs down a metal1 strap at x beside the device
-# into the channel. Under 0.26 um the generator puts every other gate contact on the far
-# side, so such a device gets a bar on both sides, joined by the strap.
-proc finger_row {channel kind edge side rail name x w l nets bars} {
+# place a multi-finger transistor along a channel edge
+# nets names the stripes from the left, each wired in the channel like a logic row's.
+# Each bar {net first last strap} joins the gate contacts of fingers first to last and
+# runs down a metal1 strap at x beside the device into the channel. Under 0.26 um the
+# generator puts every other gate contact on the far side, whatever topc and botc say,
+# so such a device gets a bar on both sides, joined by the strap, and its rail must stand
+# clear of the far bar.
+proc finger_row {channel kind edge side name x w l nets bars} {
     set fingers [expr {[llength $nets] - 1}]
     set contacts [expr {$side > 0 ? {topc 1 botc 0} : {topc 0 botc 1}}]
     device sky130_fd_pr__${kind}fet_01v8 $name $x [expr {$edge - $side * $w / 2.0}] \
@@ -302,18 +304,10 @@ proc finger_row {channel kind edge side rail name x w l nets bars} {
         dict lappend ::terminals($channel) $net [list gate $strap $strap $edge $side]
     }
 
-    # supply stripes to the rail, the others recorded at their channel ends
-    set k 0
-    foreach net $nets {
-        set stripe [expr {$first_stripe + $k * $pitch}]
-        if {$net in {vdd vss}} {
-            set end [expr {$edge - $side * $w}]
-            rect m1 [expr {$stripe - 0.115}] [expr {min($end, $rail)}] \
-                [expr {$stripe + 0.115}] [expr {max($end, $rail)}]
-        } else {
-            dict lappend ::terminals($channel) $net [list stripe $stripe [expr {$edge - $side * 0.18}]]
-        }
-        incr k
+    # stripes, recorded at their channel ends
+    for {set k 0} {$k <= $fingers} {incr k} {
+        dict lappend ::terminals($channel) [lindex $nets $k] \
+            [list stripe [expr {$first_stripe + $k * $pitch}] [expr {$edge - $side * 0.18}]]
     }
 }
 

@@ -84,11 +84,11 @@ logic_row pass p 13.7 1 7.6 {
     {xmrswitch 1.0 0.84 0.15 ask1_b in1 rep_s 0.22}
     {xmrsource 4.1 4 4 pbias rep_s vdd -1.0}
 }
-finger_row pass p 13.7 1 7.6 passp 16.36 5 0.15 $pass {{on1_b 0 1 7.75} {on0_b 2 33 24.97}}
+finger_row pass p 13.7 1 passp 16.36 5 0.15 $pass {{on1_b 0 1 7.75} {on0_b 2 33 24.97}}
 logic_row pass n 18.7 -1 24.8 {
     {xmrdiode 4.1 4 4 in1 in1 vss 1.0}
 }
-finger_row pass n 18.7 -1 24.8 passn 16.36 5 0.15 $pass {{on1 0 1 7.25} {on0 2 33 25.47}}
+finger_row pass n 18.7 -1 passn 16.36 5 0.15 $pass {{on1 0 1 7.25} {on0 2 33 25.47}}
 jumper 1.22 1.955 13.3
 
 # series resistor, pass0 at its lower end on the pass0 track, in0 at its upper end

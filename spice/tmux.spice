@@ -65,7 +65,7 @@ xmd1n on1 on1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 * the in0 side, where it sends the gate's channel charge toward the pin as the mux opens.
 xrs0 in0 pass0 vss sky130_fd_pr__res_high_po w=0.69 l=4.2
 
-* 160 um each keeps the path near 0.9 V at 10.5 kOhm at ss_cold, where both devices are in
+* 160 um each keeps the path near 0.9 V at 12.1 kOhm at ss_cold, where both devices are in
 * weak inversion, with the resistor included. Each is drawn as 32 fingers of 5 um.
 xmg0n1 pass0 on0 y vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmg0n2 pass0 on0 y vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -133,7 +133,8 @@ xmg0p31 pass0 on0_b y vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=
 xmg0p32 pass0 on0_b y vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * in1 path
-* the replica sits at 0.6 to 0.8 V, where the nfet alone conducts well, 10 um as two 5 um fingers
+* the replica sits at 0.6 to 0.8 V, where the nfet alone conducts well
+* 10 um each, drawn as two fingers of 5 um
 xmg1n1 in1 on1 y vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmg1n2 in1 on1 y vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmg1p1 in1 on1_b y vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
