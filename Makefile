@@ -51,8 +51,9 @@ sequencer: $(SEQUENCER)
 
 # picture each drawn cell
 # PYTHON_EXE comes from the environment and must have the klayout module.
-# The phase generator's many small devices make a large picture at the usual width.
+# The phase generator's and the mux's many small devices make a large picture at the usual width.
 WIDTH_phasegen := 600
+WIDTH_tmux := 600
 layout-plots: layout
 	@test -n "$(PYTHON_EXE)" || { echo "error: PYTHON_EXE is not set; point it at a Python that has the klayout module"; exit 1; }
 	@"$(PYTHON_EXE)" -c "import klayout.lay" || { echo "error: $(PYTHON_EXE) has no klayout module"; exit 1; }
