@@ -4,7 +4,7 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/crehold.toml
 SIM := build/signoff/crehold.sim.function/spec/function/tt
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS := ota bias bootsw fliparound phasegen
+CELLS := ota bias bootsw fliparound phasegen tmux
 SEQUENCER := build/seq/crehold_seq.vvp
 
 # keep pip and matplotlib out of HOME, which may be empty
@@ -54,12 +54,13 @@ sequencer: $(SEQUENCER)
 
 # picture each drawn cell
 # PYTHON_EXE comes from the environment and must have the klayout module.
-# The phase generator's many small devices and the sampler's MIM via arrays make large
-# pictures at the usual width.
+# The phase generator's and the mux's many small devices and the sampler's MIM via arrays
+# make large pictures at the usual width.
 PLOT_WIDTH = 900
 PLOT_WIDTH_bootsw = 500
 PLOT_WIDTH_fliparound = 600
 PLOT_WIDTH_phasegen = 600
+PLOT_WIDTH_tmux = 600
 layout-plots: layout
 	@test -n "$(PYTHON_EXE)" || { echo "error: PYTHON_EXE is not set; point it at a Python that has the klayout module"; exit 1; }
 	@"$(PYTHON_EXE)" -c "import klayout.lay" || { echo "error: $(PYTHON_EXE) has no klayout module"; exit 1; }
