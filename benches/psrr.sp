@@ -22,14 +22,14 @@ vinput source 0 1.1
 .control
 tran 0.05n 17500n 0 0.1n
 
-* measure the tone on vdd over its first seven cycles
+* measure the tone on vdd, its frequency over six whole cycles between falling crossings
 meas tran vdd_low min v(vdd) from=1500n to=17500n
 meas tran vdd_high max v(vdd) from=1500n to=17500n
 let tone_peak = (vdd_high - vdd_low)/2
 let tone_middle = (vdd_high + vdd_low)/2
-meas tran tone_first when v(vdd)=$&tone_middle rise=1 from=1500n
-meas tran tone_eighth when v(vdd)=$&tone_middle rise=8 from=1500n
-let tone_hz = 7/(tone_eighth - tone_first)
+meas tran tone_first when v(vdd)=$&tone_middle fall=1 from=1500n
+meas tran tone_seventh when v(vdd)=$&tone_middle fall=7 from=1500n
+let tone_hz = 6/(tone_seventh - tone_first)
 
 * report the tone and 32 held values for the fit
 echo "psrr tone $&tone_peak V peak at $&tone_hz Hz"

@@ -192,3 +192,86 @@ that come from a run name it or the row that prints them.
      - Cosmetic, safe (no sample is taken while the reset lasts)
      - The datasheet states the start-up latency from the bias current.
      - Datasheet, Start-up
+   * - E1
+     - With ``bias_sel`` high the tmux joined the test pin, and up to 100 pF of tester cable,
+       to ``vbn``, which sits behind about 14 kOhm and 2 pF. In the review's own deck at tt
+       (extracted OTA and bias, not reproduced here) a cable left at 1.3 V lifted ``vbn``
+       from 0.628 V to 1.247 V and the supply current to 3.11 mA, and a cable at 0 V was
+       estimated to starve the tail and the reset-delay reference until sampling stopped.
+     - High, stops sampling
+     - ``vbn`` never reaches the pin. The tmux's second input is a 4/4 um replica of the bias
+       diode at the phase generator's reference current, a tenth of the bench current, fed
+       only while the in1 path is asked for.
+     - ``testmode_bias_vbn``, ``testmode_bias_t_reset`` and ``testmode_bias_next``: the
+       testmode bench with ``bias_sel`` high and a 100 pF cable parked at 0 V and at 1.3 V,
+       at every corner. ``mux_replica``: the mux bench takes its in1 from the replica.
+       @@E1
+   * - E2
+     - The model's settling was judged 150 ns into the hold at ss_hot alone, while ff_hot
+       read 0.291 mV against 0.3 mV, and 100 ns into the hold the model was 5.0 to 7.5 mV
+       away from the transistors at every corner (clean-clone CI run of 2026-12-25 at commit
+       4b0830a).
+     - Costs the datasheet's settling curve
+     - Each mirror's pole follows its diode's measured transconductance, the hold starts
+       from the state that the reset switch deck measures at the flip, each side of the OTA
+       slews at its own limit, and the NMOS mirror's pole is split from the PMOS outputs'
+       lag. Three recorded attempts (doc/attempts/model-agreement-100-1.md to -3.md).
+     - ``model_agreement_150`` at every corner and ``model_agreement_100`` (at most 2 mV) at
+       every corner. @@E2
+   * - E3
+     - The first record of each stress row described the design as first built, so only two
+       real attempts stood behind each ``out_of_reach``, and no record named its commit.
+     - Costs the release's trust in the records
+     - The records name their commits, the first is counted as no attempt, and
+       ``out_of_reach`` is removed, so ``function_stress`` and ``switch_stress`` stay pending
+       with their best figures. The stress while ``hold_req`` moves has a row of its own. The
+       short-stretch test-mode row got its first attempt: the sequencer keeps the pin off in
+       stretches of fewer than four periods (doc/attempts/testmode-error-short-1.md).
+     - ``testmode_hold_request_stress`` (testmode bench), ``testmode_error_short``,
+       ``signoff/pending``. @@E3
+   * - E4
+     - Documents said less than the run: two unmet own rows counted where there were three,
+       stretch rows missing from the README, a 0.4 mV pedestal spread where the run gave
+       about 0.2 mV, figures without their runs, a datasheet build that dropped a row with
+       no values, a constant tone amplitude in the psrr deck, and a machine's path as the
+       default ``PYTHON_EXE``.
+     - Costs the reader's trust
+     - Each corrected. The datasheet build fails on a row with no values, the psrr deck
+       measures its tone on ``vdd``, and the Makefile takes ``PYTHON_EXE`` from the
+       environment and stops with a message without it.
+     - ``tests/test_characteristics.py`` (a values file with a row missing fails), the
+       psrr bench's log, ``make layout-plots`` with no ``PYTHON_EXE``. @@E4
+   * - E5
+     - The OTA's 35,003 um2 box holds about 17,600 um2 of devices and Cc, and the whole IP
+       was estimated at about 50,000 um2.
+     - Costs area
+     - Open. The top floorplan, which is not drawn yet, is to pack the OTA's box, with no
+       stacked MIM (P5), aiming at 30,000 um2 for the whole IP.
+     - Each drawn cell's ``area_um2`` in the README. Listed in ``signoff/pending``.
+   * - E6
+     - Both pair dummies sit on ``n1`` (6.2 fF to ``vss`` against 2.1 fF on ``n2``), and every
+       PMOS composite's source unit sits in the left half of its row, so the 1:3 ratio sees
+       a linear gradient. The figures are the review's, not reproduced here.
+     - Low, becomes OTA offset, which the flip-around cancels
+     - Open, for the OTA's next drawing: dummies split between the sides and source units
+       mirrored about each row's centre.
+     - Listed in ``signoff/pending``.
+   * - P2
+     - signoff builds a cell's schematic only from its own file, the other listed cells and
+       the kit, so an unlisted bootsw would leave fliparound without its switches and stop
+       every bench that places the sampler.
+     - High
+     - bootsw stays listed with its own layout wherever fliparound is. fliparound's
+       extraction holds its three switches flat, and the switch bench and the model's switch
+       deck place the drawn bootsw alone.
+     - Every bench of ``signoff/crehold.toml`` runs with ota, bias, bootsw, fliparound,
+       phasegen and tmux extracted. @@P2
+   * - P4
+     - Power-down that pulls ``ibias`` to ``vss`` would sink the chip's 10 uA reference,
+       unseen by a row that reads ``vdd`` alone.
+     - Medium
+     - A 4/0.5 um switch between the ``ibias`` pin and the bias diode opens in power-down,
+       behind a guard device with its gate at ``vdd`` that keeps the switch's drain a
+       threshold below the pin. The diode's node and ``vbn`` are pulled to ``vss``.
+     - ``powerdown_current`` adds the current into ``ibias`` to that from ``vdd`` and prints
+       both (``idd_pd_ua``, ``ibias_pd_ua``). @@P4
