@@ -279,6 +279,7 @@ def main(argv=None):
     parser.add_argument("--from", dest="start", type=float, default=0.0, help="first counted time, s")
     parser.add_argument("--around", metavar="NET", help="count only the span after each edge of this net")
     parser.add_argument("--span", type=float, default=1e-6, help="counted time after each edge, s")
+    parser.add_argument("--discard", action="store_true", help="delete the raw file once it is read")
     options = parser.parse_args(argv)
     try:
         if not options.dir:
@@ -290,6 +291,10 @@ def main(argv=None):
         devices = netlist.devices()
         print(f"stress: {len(devices)} MOS devices, reading {folder / options.raw}", flush=True)
         waves = read_raw(folder / options.raw)
+        # Long decks write a gigabyte or more of waves, and many run side by side.
+        if options.discard:
+            (folder / options.raw).unlink()
+            print(f"stress: deleted {folder / options.raw} after reading it", flush=True)
         window = None
         if options.around:
             window, edges = edge_window(waves, options.around.lower(), options.span)

@@ -161,6 +161,14 @@ def test_around_a_net_that_never_moves(run, capsys):
     assert "stress_v" not in captured.out
 
 
+def test_discard_deletes_the_raw_after_reading(run, capsys):
+    print("stress: --discard removes the raw file and still gives the figure")
+    write_raw(run / "stress.raw", BASE)
+    assert stress.main(["--dir", str(run), "--discard"]) == 0
+    assert figure(capsys.readouterr().out) == pytest.approx(1.7, abs=1e-3)
+    assert not (run / "stress.raw").exists()
+
+
 def test_missing_raw(run, capsys):
     print("stress: missing raw file")
     assert stress.main(["--dir", str(run)]) == 1

@@ -57,38 +57,47 @@ The sequencer has a self-checking Icarus bench around a reference model (`tb/`),
 that fails on any unknown output, and a script that takes it through the kit's stock OpenROAD
 flow on sky130hd at the slow and fast corners with a 5 % derate (`flow/run.sh`).
 
-## Drawn core
+## Drawn blocks
 
-The OTA (with Cc and Rz), the bias mirror and the sampler (the bootstrapped switch and the
-flip-around network) are drawn in Magic by `layout/ota.tcl`, `layout/bias.tcl`,
-`layout/bootsw.tcl` and `layout/fliparound.tcl`, which place the kit's device generators and
-wire them by coordinates. `make layout` builds them into `build/layout/`, fliparound after
-bootsw, whose GDS it places three times. `signoff/core.toml` checks the OTA and bias, and
-`signoff/sampler.toml` the two sampler cells, with Magic's and KLayout's DRC, netgen LVS and
-C-only extraction. Every bench of `signoff/crehold.toml` simulates their extracted netlists
-in place of the schematics.
+Every analog block is drawn in Magic by one script under `layout/`, which places the kit's
+device generators and wires them by coordinates: the OTA (with Cc and Rz), the bias mirror,
+the bootstrapped switch, the flip-around network, the phase generator (with its driver cell)
+and the test mux. `make layout` builds them into `build/layout/`. fliparound places the one
+drawn bootsw three times, and phasegen its one driver cell three times. Three analog
+configurations check them with Magic's and KLayout's DRC, netgen LVS and C-only extraction,
+each with a row on its own blocks: `signoff/core.toml` (ota, bias), `signoff/sampler.toml`
+(bootsw, fliparound) and `signoff/blocks.toml` (phasegen, tmux). Every bench of
+`signoff/crehold.toml` simulates all six extracted netlists in place of the schematics. Only
+the wiring between blocks is still the estimate in `spice/crehold.spice`, because the top
+cell is not drawn yet.
 
-| Group | Arrangement |
-|---|---|
-| input pair | one row of ten 15/0.5 um fingers, dummy A B B A A B B A dummy, common centroid, in its own substrate ring |
-| PMOS mirrors | one row a side, the diode composite and its three output composites split into halves and placed A B C D D C B A, in a well ring with a well tap down the middle |
-| NMOS mirror | one row of twelve halves, A B C D E F F E D C B A, in its own substrate ring |
-| tail | five 20/2 um fingers in one row, in its own substrate ring |
-| Cc and Rz | nine 29.83 um MIM units left of the mirrors, bottom plate on the Rz node, nothing of the pair or the mirror nodes under it |
-| bootsw main switch | four single 2.5/0.15 um fingers mirrored in pairs (b a a b b a a b), one gate bar fed from its middle, metal1 on 40 % of each stripe |
-| bootsw devices | one row, the devices on the boosted gate around one short gate column, Cboot over the row, the divider over the straps beside the gate strap |
-| Cs | two 22.27 um MIM units in fliparound, the left one mirrored, top plates (X) joined by one metal4 bridge, bottom plates (B) joined on metal3 |
-| switches | one bootsw placed three times above Cs, S_rst over the bridge, S_in and S_flip over the bottom plates, their substrate taps joined into one vss line between Cs and every phase line |
+| Block | Group | Arrangement |
+|---|---|---|
+| ota | input pair | one row of ten 15/0.5 um fingers, dummy A B B A A B B A dummy, common centroid, in its own substrate ring |
+| ota | PMOS mirrors | one row a side, the diode composite and its three output composites split into halves and placed A B C D D C B A, in a well ring with a well tap down the middle |
+| ota | NMOS mirror | one row of twelve halves, A B C D E F F E D C B A, in its own substrate ring |
+| ota | tail | five 20/2 um fingers in one row, in its own substrate ring |
+| ota | Cc and Rz | nine 29.83 um MIM units left of the mirrors, bottom plate on the Rz node, nothing of the pair or the mirror nodes under it |
+| bias | diode and filter | the 20/2 um diode and the filter resistor in one substrate ring, two 22.27 um MIM units on `vbn` |
+| bias | power-down | inverter, guard, series switch and the two pull-downs in one row under the diode's ring, with its own n-well |
+| bootsw | main switch | four single 2.5/0.15 um fingers mirrored in pairs (b a a b b a a b), one gate bar fed from its middle, metal1 on 40 % of each stripe |
+| bootsw | bootstrap | one row, the devices on the boosted gate around one short gate column, Cboot over the row, the divider over the straps beside the gate strap |
+| fliparound | Cs | two 22.27 um MIM units, the left one mirrored, top plates (X) joined by one metal4 bridge, bottom plates (B) joined on metal3 |
+| fliparound | switches | one bootsw placed three times above Cs, S_rst over the bridge, S_in and S_flip over the bottom plates, their substrate taps joined into one vss line between Cs and every phase line |
+| phasegen | logic | rows of pfets over nfets with shared rails, the driver cell placed three times in line |
+| phasegen | reset delay | the ten 20/2 um reference units in one row in a substrate ring, the three 4/4 um mirror devices together, the comparator pair interleaved (c1 c2 c2 c1) under mirrored loads, the delay MIM away from the drivers |
+| tmux | pass band | each 160 um gate as 32 fingers of 5 um, the series resistor at the `in0` end, the two 10 um in1 gates in the same row, the replica's 4/4 um devices facing each other |
+| tmux | logic | decode, break-before-make and drivers as one row of columns, the two small MIMs under their NAND stacks |
 
-The schematic holds exactly the drawn devices, one instance a finger, with the pair's
+The schematics hold exactly the drawn devices, one instance a finger, with the pair's
 shorted dummies and the MIM units, and the drawn blocks carry no wire estimates. The
-capacitance between `inn` (X) and `out`, which adds `Cxv/Cs` to the gain error, is read from
-the simulated netlist as the own row `ota_cxv`. In the sampler the same script reads the
-capacitance from X to `vout` (own row `sampler_cxv`, 0.95 fF, mostly the facing stripes of
-S_rst) and the sum from the six phase lines onto X (own row `sampler_phase_x`, 0 fF), and
-S_rst's on-resistance reads 299.9 Ohm at ss_hot against 300 Ohm (`switch_ron_rst`), all from
-`signoff run signoff/sampler.toml` at commit 8e09313. The margin on the on-resistance is
-small, as the design note on the boost lost to the drawn gate node explains.
+capacitance between `inn` (X) and `out` of the OTA, which adds `Cxv/Cs` to the gain error, is
+read from the simulated netlist as the own row `ota_cxv`. In the sampler the same script reads
+the capacitance from X to `vout` (own row `sampler_cxv`, mostly the facing stripes of S_rst)
+and the sum from the six phase lines onto X (own row `sampler_phase_x`). S_rst's
+on-resistance sits just under its 300 Ohm bound at ss_hot on the C-only extraction that
+sign-off uses, and an RC extraction of the same switch reads about 330 Ohm (see the design
+note on the boost lost to the drawn gate node).
 
 The function and offset decks probe the sampler's inner nets through `xdut`, a level that
 signoff does not rename when it extracts fliparound (`xsin.g` becomes `xsin_g`), so each probe
@@ -96,17 +105,24 @@ reaches its net under both names.
 
 | Cell | Area (um2) | Source |
 |---|---|---|
-| ota | 35,003 | drawn, `ota.area_um2` of `signoff run signoff/core.toml` |
-| bias | 2,921 | drawn, `bias.area_um2` |
-| bootsw | 468 | drawn, `bootsw.area_um2` of `signoff run signoff/sampler.toml`, three of them inside fliparound |
-| fliparound (Cs and three bootsw) | 3,151 | drawn, `fliparound.area_um2` |
-| phasegen | about 2,600 | estimate: about 120 small devices, ten 20/2 um units and 75 um2 of MIM |
-| tmux | about 900 | estimate: two 160 um transmission gates, a 2 kOhm res_high_po and the break-before-make logic |
-| whole IP | about 51,000 | the sum with 15 % for the top-level wiring, which is not drawn |
+| ota | 35,003 | `ota.area_um2` of `signoff run signoff/core.toml` |
+| bias | 3,273 | `bias.area_um2` of `signoff run signoff/core.toml` |
+| bootsw | 468 | `bootsw.area_um2` of `signoff run signoff/sampler.toml`, three of them inside fliparound |
+| fliparound (Cs and three bootsw) | 3,151 | `fliparound.area_um2` of `signoff run signoff/sampler.toml` |
+| phasegen | 2,294 | `phasegen.area_um2` of `signoff run signoff/blocks.toml` |
+| tmux | 880 | `tmux.area_um2` of `signoff run signoff/blocks.toml` |
+| whole IP | about 51,300 | estimate: the sum of the five top-level cells (44,601) with 15 % for the top-level wiring, which is not drawn |
+
+The areas come from the runs of @@AREARUN. The OTA's box is half empty, and packing it in
+the top floorplan is open (`signoff/pending`).
 
 ![OTA layout](doc/plots/ota_layout.png)
 
 ![Flip-around network layout](doc/plots/fliparound_layout.png)
+
+![Phase generator layout](doc/plots/phasegen_layout.png)
+
+![Test mux layout](doc/plots/tmux_layout.png)
 
 ## Results
 

@@ -75,6 +75,7 @@ logic and placed beside the IP.
 | vin | 0.5 | | 1.3 | V |
 | Source resistance at vin | | | 1 | kOhm |
 | Load on vout | | 2 | | pF |
+| pd, low for normal use | | 0 | | V |
 
 ## Operation
 
@@ -105,6 +106,24 @@ sits at `vcm`. With vdd and the bias current present, the first two samples afte
 are not valid. The function bench ramps vdd to end 10 ns into a track and judges the samples
 from the third full period after vdd is final, taken 1.76 us after it, so that is the start-up
 latency to count on at every corner.
+
+### Power-down
+
+Raise `pd` to turn the IP off for the chip's standby. The bias opens its input, so the
+chip's reference current has no path, and pulls the bias diode and `vbn` to `vss`, which
+leaves the OTA, the reset-delay reference and its comparator without current. The phase
+generator holds track low whatever `clk` does, so S_rst and S_in stay open, S_flip stays
+closed and no bootstrap capacitor sees an edge. The test mux opens both paths and its bias
+replica is off. `pd` may move at any time, in track or in hold, with `clk` running.
+
+Lower `pd` to wake the IP. The bias returns through its filter and the reset delay's
+reference settles within about a microsecond, and the next track resets X, `vout` and B as
+any track does. Count on the first sample whose track starts at least 1 us after `pd` falls.
+Discard a sample whose track `pd` cut short or whose track began while `pd` was high.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | Row |
+|---|---|---|---|---|---|
+@@PDTABLE
 
 ## Electrical characteristics
 
@@ -237,17 +256,27 @@ The sequencer stretches every other hold while `test_en` is high and `count` is 
 | Event | Timing |
 |---|---|
 | `hold_req` rises | at the falling clock edge that starts a hold |
-| `atest_en` rises (vout selected) | at the next rising edge, 230 ns into the hold |
+| `atest_en` rises (vout selected, `count` of 4 or more) | at the next rising edge, 230 ns into the hold |
 | `hold_req` falls | at the falling edge `count` periods after it rose |
 | `atest_en` falls | at the rising edge that ends the stretch, inside the reset |
 | stretched hold | 230 ns plus `count` periods, 7.73 us at `count` = 15 |
 | `atest_sel` | `bias_sel` seen at each rising edge |
 
-With `bias_sel` high, `atest_en` follows `test_en` at rising edges and the pin shows `vbn`.
-Reset (`rst_n` low) acts on `hold_req` at a falling edge only, so a reset inside a stretched
-hold never makes a short track. A tester cable of up to 100 pF may sit anywhere between the
-rails when it joins. The held value does not move, but the pin needs most of one stretch to
-settle at ss_cold, so the tester discards the first stretch (`doc/tester-procedure.md`).
+The sequencer puts `vout` on the pin only in stretches of four periods or more (`count` of 4
+to 15). A 100 pF cable parked far from `vout` needs about 2 us on the pin before the held
+value is back within the function limit, so with `count` of 1 to 3 the holds are stretched
+but the pin stays off. Reset (`rst_n` low) acts on `hold_req` at a falling edge only, so a
+reset inside a stretched hold never makes a short track. Lowering `test_en` inside a stretch
+ends it in the same way: `hold_req` falls at the next falling clock edge, the hold ends at
+the rising edge after it, and `atest_en` falls there, inside the reset. A tester cable of up
+to 100 pF may sit anywhere between the rails when it joins. The held value does not move,
+but the pin needs most of one stretch to settle at ss_cold, so the tester discards the first
+stretch (`doc/tester-procedure.md`).
+
+With `bias_sel` high, `atest_en` follows `test_en` at rising edges and the pin shows a replica
+of the bias diode, never `vbn` itself. The replica is a 4/4 um diode fed from the phase
+generator's reference, a tenth of the bench current, at the bias diode's current density, and
+it carries current only while it is selected. @@REPLICA
 
 ## Area
 
