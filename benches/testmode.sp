@@ -17,6 +17,8 @@ vclock clock 0 pulse(0 {vdd} 500n 0.2n 0.2n 269.8n 500n)
 * where the cable has 1 us.
 .param count=4
 .param period={(count+1)*500n}
+* stop 10 ns after the first sample after test mode
+.csparam stop_time={2770n + 4*period + 240n}
 vreset rst_n 0 pwl(0 0 1100n 0 1100.2n {vdd})
 vtest test_en 0 pwl(0 0 2400n 0 2400.2n {vdd} {2400n+3*period+count*500n} {vdd} {2400.2n+3*period+count*500n} 0)
 * show_bias = 1 puts the bias replica on the pin for the whole of test mode
@@ -49,7 +51,7 @@ vinput source 0 pwl(0 0.9
 + {2800n+3*period} 0.6 {2805n+3*period} 1.0)
 
 .control
-tran 0.05n 13010n 0 0.1n
+tran 0.05n $&stop_time 0 0.1n
 
 * write every node for the stress check
 write stress.raw
