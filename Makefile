@@ -124,7 +124,9 @@ datasheet: $(PYTHON)
 	mkdir -p $(MPLCONFIGDIR)
 	$(PYTHON) doc/characteristics.py --run "$(RUN)" \
 		signoff/crehold.toml=build/signoff/crehold/spec/values.csv \
-		signoff/core.toml=build/signoff/core/spec/values.csv
+		signoff/core.toml=build/signoff/core/spec/values.csv \
+		signoff/sampler.toml=build/signoff/sampler/spec/values.csv \
+		signoff/blocks.toml=build/signoff/blocks/spec/values.csv
 	$(PYTHON) doc/plots/psrr.py build/signoff/crehold/spec/psrr/ff_hot/run.log doc/plots/psrr_ff_hot.png \
 		"Supply rejection, ff_hot, 437.5 kHz"
 

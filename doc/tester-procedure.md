@@ -42,10 +42,21 @@ the held output is off by up to 14.5 mV at ss_hot (row `testmode_error_short`, o
    few time constants.
 5. The pedestal is `V1` minus the input. The droop over 7.5 us is `(V2 - V1)` times 7.5/6.5.
    Average over several stretches at the same level to lower the noise.
-6. To read the bias line, raise `bias_sel`. At the next rising edge `atest_sel` selects `vbn`
-   and `atest_en` follows `test_en`. Read `vbn` in the same way.
-7. Lower `test_en` to leave test mode. The next normal sample is not disturbed, because
-   `atest_en` falls at a rising edge, inside the reset.
+6. To read the bias, raise `bias_sel`. At the next rising edge `atest_sel` selects the bias
+   replica and `atest_en` follows `test_en`. The pin shows a copy of the bias diode, never
+   `vbn` itself, so the cable moves neither the OTA's tail nor the reset delay. The replica
+   runs on a tenth of the bench current, about 1 uA, so it charges a 100 pF cable parked below
+   it by only about 10 mV a microsecond. A cable parked above it discharges through the
+   diode, fast at first and then with the diode's small transconductance. Park the cable near
+   0.7 V, just above the replica, before you select it, and read the pin once it has stopped
+   moving.
+7. Lower `test_en` to leave test mode. A stretch in progress ends at the next falling clock
+   edge, where `hold_req` falls, and the hold ends at the rising edge after it. `atest_en`
+   falls at that rising edge, inside the reset, so the next normal sample is not disturbed.
+
+The sequencer connects `vout` to the pin only in stretches of four periods or more (`count` of
+4 to 15), because a 100 pF cable parked far from `vout` needs about 2 us on the pin. With
+`count` of 1 to 3 the holds are stretched and the pin stays off.
 
 If your tester cannot discard a stretch, park the cable near mid-scale (0.9 V) before
 `test_en` rises. The first stretch then settles like a later one.
