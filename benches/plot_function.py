@@ -24,7 +24,7 @@ def main(raw_path, image_path):
     signals.set_ylabel("V")
     signals.set_ylim(0.3, 1.5)
     signals.legend(loc="upper right")
-    signals.set_title("Crehold function bench, tt, extracted OTA and bias")
+    signals.set_title("Crehold function bench, tt, drawn blocks extracted")
     for offset, name in enumerate(["p1e", "p1", "p2"]):
         phases.plot(time_us, waves[f"v(xdut.{name})"] / 1.8 + 1.2 * offset, label=name, linewidth=1)
     phases.set_yticks([0.5, 1.7, 2.9], ["p1e", "p1", "p2"])

@@ -205,7 +205,9 @@ that come from a run name it or the row that prints them.
      - ``testmode_bias_vbn``, ``testmode_bias_t_reset`` and ``testmode_bias_next``: the
        testmode bench with ``bias_sel`` high and a 100 pF cable parked at 0 V and at 1.3 V,
        at every corner. ``mux_replica``: the mux bench takes its in1 from the replica.
-       @@E1
+       In the clean-clone CI run at commit 67f31dc ``vbn`` moves by
+       at most 0.61 mV, the reset delay stays within 102.6 to 136.9 ns, the next sample is
+       within 5.34 mV, and the replica sits 5.0 to 12.7 mV below the bias diode.
    * - E2
      - The model's settling was judged 150 ns into the hold at ss_hot alone, while ff_hot
        read 0.291 mV against 0.3 mV, and 100 ns into the hold the model was 5.0 to 7.5 mV
@@ -217,7 +219,8 @@ that come from a run name it or the row that prints them.
        slews at its own limit, and the NMOS mirror's pole is split from the PMOS outputs'
        lag. Three recorded attempts (doc/attempts/model-agreement-100-1.md to -3.md).
      - ``model_agreement_150`` at every corner and ``model_agreement_100`` (at most 2 mV) at
-       every corner. @@E2
+       every corner. In the clean-clone CI run at commit 67f31dc they read at most
+       0.224 mV and 1.49 mV, both at ss_hot.
    * - E3
      - The first record of each stress row described the design as first built, so only two
        real attempts stood behind each ``out_of_reach``, and no record named its commit.
@@ -228,7 +231,9 @@ that come from a run name it or the row that prints them.
        short-stretch test-mode row got its first attempt: the sequencer keeps the pin off in
        stretches of fewer than four periods (doc/attempts/testmode-error-short-1.md).
      - ``testmode_hold_request_stress`` (testmode bench), ``testmode_error_short``,
-       ``signoff/pending``. @@E3
+       ``signoff/pending``. In the clean-clone CI run at commit 67f31dc
+       ``testmode_error_short`` reads at most 6.24 mV (ff_hot) and the four stress rows
+       2.017 to 2.051 V at ff_hot, all four pending.
    * - E4
      - Documents said less than the run: two unmet own rows counted where there were three,
        stretch rows missing from the README, a 0.4 mV pedestal spread where the run gave
@@ -240,7 +245,8 @@ that come from a run name it or the row that prints them.
        measures its tone on ``vdd``, and the Makefile takes ``PYTHON_EXE`` from the
        environment and stops with a message without it.
      - ``tests/test_characteristics.py`` (a values file with a row missing fails), the
-       psrr bench's log, ``make layout-plots`` with no ``PYTHON_EXE``. @@E4
+       psrr bench's log, ``make layout-plots`` with no ``PYTHON_EXE``. 224 unit tests passed in the
+       clean-clone CI run at commit 67f31dc.
    * - E5
      - The OTA's 35,003 um2 box holds about 17,600 um2 of devices and Cc, and the whole IP
        was estimated at about 50,000 um2.
@@ -256,6 +262,12 @@ that come from a run name it or the row that prints them.
      - Open, for the OTA's next drawing: dummies split between the sides and source units
        mirrored about each row's centre.
      - Listed in ``signoff/pending``.
+   * - E7
+     - Tables from a run with only the OTA and bias extracted; "every other hold" and a cable
+       "anywhere between the rails" were untrue.
+     - Costs the reader's trust
+     - Tables rebuilt, sentences corrected.
+     - ``make datasheet`` from the CI run at 67f31dc.
    * - P2
      - signoff builds a cell's schematic only from its own file, the other listed cells and
        the kit, so an unlisted bootsw would leave fliparound without its switches and stop
@@ -265,7 +277,8 @@ that come from a run name it or the row that prints them.
        extraction holds its three switches flat, and the switch bench and the model's switch
        deck place the drawn bootsw alone.
      - Every bench of ``signoff/crehold.toml`` runs with ota, bias, bootsw, fliparound,
-       phasegen and tmux extracted. @@P2
+       phasegen and tmux extracted. In the clean-clone CI run at commit 67f31dc every bench ran
+       and printed every figure.
    * - P4
      - Power-down that pulls ``ibias`` to ``vss`` would sink the chip's 10 uA reference,
        unseen by a row that reads ``vdd`` alone.
@@ -274,4 +287,5 @@ that come from a run name it or the row that prints them.
        behind a guard device with its gate at ``vdd`` that keeps the switch's drain a
        threshold below the pin. The diode's node and ``vbn`` are pulled to ``vss``.
      - ``powerdown_current`` adds the current into ``ibias`` to that from ``vdd`` and prints
-       both (``idd_pd_ua``, ``ibias_pd_ua``). @@P4
+       both (``idd_pd_ua``, ``ibias_pd_ua``). In the clean-clone CI run at commit 67f31dc the sum reads
+       0.535 uA at tt, of which 0.11 nA flows into ``ibias``.

@@ -45,12 +45,14 @@ transistors.
 A tester stretches the hold through the test-mode sequencer `crehold_seq`
 (`rtl/crehold_seq.sv`), which drives `hold_req`, `atest_en` and `atest_sel`. With `test_en`
 high and `count` above 0 it raises `hold_req` at the falling edge that starts a hold and drops
-it `count` periods later, so every other hold lasts 230 ns plus `count` periods (7.73 us at
-15). `hold_req` moves only on falling edges, with a reset taken there too. `atest_en` and
-`atest_sel` move only on rising edges, inside the reset. With `vout` selected, `atest_en` is
-`hold_req` seen at the rising edge, so the tester's cable meets `vout` only inside a stretched
-hold. The testmode, droop and cable benches run the RTL in ngspice through `d_cosim` (Icarus),
-compiled by `make sequencer` before sign-off. The tester's steps are in
+it `count` periods later, and raises it again at the falling edge after the next track. So
+every hold is stretched to 230 ns plus `count` periods (7.73 us at 15), with one 270 ns track
+between stretches, and no normal sample is taken while test mode lasts. `hold_req` moves only
+on falling edges, with a reset taken there too. `atest_en` and `atest_sel` move only on rising
+edges, inside the reset. With `vout` selected, `atest_en` is `hold_req` seen at the rising
+edge, in stretches of `count` 4 or more, so the tester's cable meets `vout` only inside a
+stretched hold. The testmode, droop and cable benches run the RTL in ngspice through
+`d_cosim` (Icarus), compiled by `make sequencer` before sign-off. The tester's steps are in
 `doc/tester-procedure.md`.
 
 The sequencer has a self-checking Icarus bench around a reference model (`tb/`), a reset test
@@ -95,9 +97,10 @@ capacitance between `inn` (X) and `out` of the OTA, which adds `Cxv/Cs` to the g
 read from the simulated netlist as the own row `ota_cxv`. In the sampler the same script reads
 the capacitance from X to `vout` (own row `sampler_cxv`, mostly the facing stripes of S_rst)
 and the sum from the six phase lines onto X (own row `sampler_phase_x`). S_rst's
-on-resistance sits just under its 300 Ohm bound at ss_hot on the C-only extraction that
-sign-off uses, and an RC extraction of the same switch reads about 330 Ohm (see the design
-note on the boost lost to the drawn gate node).
+on-resistance reads 299.9 Ohm at ss_hot against its 300 Ohm bound on the C-only extraction
+that sign-off uses (CI run at commit 67f31dc). The switch bench on an RC extraction of the
+same layout read 328 Ohm at ss_hot, from the resistance of its stripes, vias and straps
+(commit 8e09313, outside sign-off; `doc/notes/bootsw-drawn-gate-load.md`).
 
 The function and offset decks probe the sampler's inner nets through `xdut`, a level that
 signoff does not rename when it extracts fliparound (`xsin.g` becomes `xsin_g`), so each probe
@@ -113,8 +116,8 @@ reaches its net under both names.
 | tmux | 880 | `tmux.area_um2` of `signoff run signoff/blocks.toml` |
 | whole IP | about 51,300 | estimate: the sum of the five top-level cells (44,601) with 15 % for the top-level wiring, which is not drawn |
 
-The areas come from the runs of @@AREARUN. The OTA's box is half empty, and packing it in
-the top floorplan is open (`signoff/pending`).
+The areas come from the clean-clone CI run at commit 67f31dc (see Using it). The OTA's box is
+half empty, and packing it in the top floorplan is open (`signoff/pending`).
 
 ![OTA layout](doc/plots/ota_layout.png)
 
@@ -126,78 +129,125 @@ the top floorplan is open (`signoff/pending`).
 
 ## Results
 
-The table comes from `signoff run signoff/crehold.toml` and `signoff run signoff/core.toml`
-in the clean-clone CI run of 2026-12-25 at commit 4b0830a (see Using it). Every analog bench
-simulates the extracted OTA and bias mirror and the schematics of the other blocks. Figures
-of the model bench are the model's, and the sequencer's come from its RTL (Icarus) and its
-routed netlist (OpenROAD). Each cell is the worst figure over the corners of the row, with its
-corner. The limits are the specification's, and rows marked own are the project's own. The
-datasheet (`doc/datasheet.md`) has every row at every corner.
+The table comes from the four `signoff run`s of `make test` (`signoff/crehold.toml`,
+`signoff/core.toml`, `signoff/sampler.toml` and `signoff/blocks.toml`) in the clean-clone CI
+run of 2026-12-26 at commit 67f31dc (see Using it). Every analog bench simulates the drawn
+blocks from their extracted layouts, in place of their schematics: the OTA, the bias mirror,
+the bootstrapped switch, the flip-around network, the phase generator and the test mux. Only
+the wiring between blocks is the estimate in `spice/crehold.spice`. Figures of the model bench
+are the model's, and the sequencer's come from its RTL (Icarus) and its routed netlist
+(OpenROAD). Each cell is the worst figure over the corners of the row, with its corner. The
+limits are the specification's, and rows marked own are the project's own. Stretch rows are
+printed and judged, but a miss of one fails nothing. The datasheet (`doc/datasheet.md`) has
+every row at every corner.
 
 | Row | Limit | Worst | Source | Status |
 |---|---|---|---|---|
-| function_tt: largest held error at tt (mV) | at most 14 | 4.59 (tt) | transistors | met |
-| function: largest held error (mV) | at most 14 | 5.83 (ff_hot) | transistors | met |
-| held_error: end of hold against 1 us later (mV) | at most 1 | 0.105 (ss_hot) | transistors | met |
-| gain_error (%) | at most 0.3 | 0.153 (ss_hot) | transistors | met |
-| pm_track (deg) | at least 60 | 66.8 (ff_hot) | transistors | met |
-| pm_hold (deg) | at least 60 | 68.8 (ff_hot) | transistors | met |
-| psrr at 437.5 kHz (dB) | at least 30 | 41.7 (ff_hot) | transistors | met |
-| offset, mean plus and minus 3 sigma of 30 samples (mV) | within 12 | 3.96 to 4.35 (tt) | transistors | met |
-| supply_current (uA) | at most 450 | 195 (tt) | transistors | met |
-| model_agreement, end of hold (mV) | at most 0.3 | 0.065 (ss_hot) | model against transistors | met |
-| noise, held (uV rms, stretch) | at most 150 | 142 (ff_hot) | model, an estimate | met |
-| droop over 7.5 us at 125 C (mV, stretch) | at most 2 | 0.47 (ff_hot) | transistors, sequencer RTL | met |
-| seq_bench failures | 0 | 0 | RTL | met |
-| seq_reset unknown outputs | 0 | 0 | RTL | met |
-| flow_violations | 0 | 0 | routed | met |
-| flow_setup_slack (ns) | at least 0 | 48.2 (slow) | routed | met |
-| flow_hold_slack (ns) | at least 0 | 0.293 (fast) | routed | met |
-| ota_pm_hold, drawn OTA and bias in the hold loop (deg) | at least 60 | 69.6 (ff_hot) | extracted OTA | met |
-| ota_cxv, inn to out (fF, own) | at most 1 | 0 | extracted OTA | met |
-| model_agreement_150, 150 ns into the hold (mV, own) | at most 0.3 | 0.164 (ss_hot) | model against transistors | met |
-| model_settling to 0.3 mV (ns, own) | at most 200 | 189 (ss_hot) | model | met |
-| hold_settling to 0.3 mV (ns, own) | at most 200 | 190 (ss_hot) | transistors | met |
-| testmode_error with a 100 pF tester, count = 4 (mV, own) | at most 14 | 5.91 (ff_hot) | transistors, sequencer RTL | met |
-| testmode_error_short, the same with count = 2 (mV, own) | at most 14 | 14.51 (ss_hot) | transistors, sequencer RTL | open |
-| cable_held_change, 100 pF parked at 0 V (mV, own) | at most 0.2 | 0.006 (ss_cold) | transistors, sequencer RTL | met |
-| cable_pin_error at the end of the stretch (mV, own) | at most 1.7 | 0.96 (ss_cold) | transistors, sequencer RTL | met |
-| phases_t_reset (ns, own) | 80 to 150 | 95.2 (ff_hot) to 121.5 (ss_cold) | transistors | met |
-| ota_gain, least of three output levels (dB, own) | at least 55 | 55.4 (ss_hot) | extracted OTA | met |
-| ota_pole_nmos, NMOS mirror pole over crossover (own) | at least 2 | 2.09 (ss_cold) | extracted OTA | met |
-| function_stress, largest device voltage (V, own) | at most 1.98 | 2.037 (ff_hot) | transistors | open, three attempts |
-| switch_stress (V, own) | at most 1.98 | 2.004 (ff_hot) | transistors | open, three attempts |
+| function_tt: largest held error at tt (mV) | at most 14 | 4.85 | whole circuit, drawn blocks extracted | met |
+| function: largest held error (mV) | at most 14 | 6.228 (ff_hot) | whole circuit, drawn blocks extracted | met |
+| held_error: end of hold against 1 us later (mV) | at most 1 | 0.108 (ss_hot) | whole circuit, drawn blocks extracted | met |
+| gain_error: gain error after offset removal (%) | at most 0.3 | 0.1955 (ss_hot) | whole circuit, drawn blocks extracted | met |
+| pm_track: phase margin in track (deg) | at least 60 | 66.75 (ff_hot) | whole circuit, drawn blocks extracted | met |
+| pm_hold: phase margin in hold (deg) | at least 60 | 68.54 (ff_hot) | whole circuit, drawn blocks extracted | met |
+| psrr: supply rejection at 437.5 kHz (dB) | at least 30 | 42.22 (ff_hot) | whole circuit, drawn blocks extracted | met |
+| offset: offset, mean plus and minus 3 sigma of 30 samples (mV) | -12 to 12 | 4.02 to 4.39 (tt) | whole circuit, drawn blocks extracted | met |
+| supply_current: supply current (uA) | at most 450 | 196.2 | whole circuit, drawn blocks extracted | met |
+| model_agreement: model against transistors, end of hold (mV) | at most 0.3 | 0.0648 (ss_hot) | model | met |
+| noise: held noise (uV rms), stretch | at most 150 | 141.2 (ff_hot) | model | met |
+| droop: droop over 7.5 us (mV), stretch | at most 2 | 0.5004 (ff_hot) | whole circuit, drawn blocks extracted | met |
+| seq_bench: sequencer bench failures | at most 0 | 0 | RTL, Icarus | met |
+| seq_reset: sequencer unknown outputs after reset | at most 0 | 0 | RTL, Icarus | met |
+| flow_violations: routed violations | at most 0 | 0 | routed, OpenROAD | met |
+| flow_setup_slack: setup slack (ns) | at least 0 | 48.19 | routed, OpenROAD | met |
+| flow_hold_slack: hold slack (ns) | at least 0 | 0.291 | routed, OpenROAD | met |
+| function_stress: largest device voltage, function bench (V, own) | at most 1.98 | 2.046 (ff_hot) | whole circuit, drawn blocks extracted | open |
+| loop_operating_point: X against vcm in the hold loop (mV, own) | at most 10 | 0.6116 (ss_hot) | whole circuit, drawn blocks extracted | met |
+| hold_settling: hold settling to 0.3 mV (ns, own) | at most 200 | 191.2 (ss_hot) | whole circuit, drawn blocks extracted | met |
+| testmode_error: held error with a 100 pF tester, count = 4 (mV, own) | at most 14 | 6.228 (ff_hot) | whole circuit, drawn blocks extracted | met |
+| testmode_error_short: the same with count = 2, pin kept off (mV, own) | at most 14 | 6.24 (ff_hot) | whole circuit, drawn blocks extracted | met |
+| testmode_bias_vbn: vbn moved by a cable on the bias replica (mV, own) | at most 1 | 0.6107 (ss_cold) | whole circuit, drawn blocks extracted | met |
+| testmode_bias_t_reset: reset delay with a cable on the bias replica (ns, own) | 80 to 150 | 136.9 (ss_cold) | whole circuit, drawn blocks extracted | met |
+| testmode_bias_next: held error of the sample after a bias reading (mV, own) | at most 14 | 5.338 (ff_hot) | whole circuit, drawn blocks extracted | met |
+| testmode_hold_request_stress: largest device voltage while hold_req moves (V, own) | at most 1.98 | 2.049 (ff_hot) | whole circuit, drawn blocks extracted | open |
+| model_agreement_150: model against transistors, 150 ns into the hold (mV, own) | at most 0.3 | 0.2237 (ss_hot) | model | met |
+| model_agreement_100: model against transistors, 100 ns into the hold (mV, own) | at most 2 | 1.492 (ss_hot) | model | met |
+| model_settling: model's settling to 0.3 mV (ns, own) | at most 200 | 190.5 (ss_hot) | model | met |
+| ota_gain: OTA gain, least of three output levels (dB, own) | at least 55 | 55.44 (ss_hot) | OTA and bias, extracted | met |
+| ota_phase_margin: OTA phase margin (deg, own) | at least 65 | 68.55 (ff_hot) | OTA and bias, extracted | met |
+| ota_pole_nmos: NMOS mirror pole over crossover (own) | at least 2 | 2.094 (ss_cold) | OTA and bias, extracted | met |
+| ota_pole_nmos_budget: the same against the plan's budget (own), stretch | at least 4 | 2.094 (ss_cold) | OTA and bias, extracted | missed, stretch |
+| ota_pole_pmos: PMOS mirror pole over crossover (own), stretch | at least 4.5 | 1.048 (ss_cold) | OTA and bias, extracted | missed, stretch |
+| switch_ron_rst: S_rst on-resistance (Ohm, own) | at most 300 | 299.9 (ss_hot) | bootsw and fliparound, extracted | met |
+| switch_ron_flip: S_flip on-resistance (Ohm, own) | at most 500 | 299.9 (ss_hot) | bootsw and fliparound, extracted | met |
+| switch_ron_in: S_in on-resistance (Ohm, own) | at most 500 | 299.1 (ss_hot) | bootsw and fliparound, extracted | met |
+| switch_stress: largest device voltage, switch bench (V, own) | at most 1.98 | 2.017 (ff_hot) | bootsw and fliparound, extracted | open |
+| switch_boost: boost over vdd (own) | at most 0.8 | 0.7674 (ss_cold) | bootsw and fliparound, extracted | met |
+| switch_leak: leakage into X (pA, own) | at most 400 | 119.6 (ff_hot) | bootsw and fliparound, extracted | met |
+| switch_supply: switches' supply current (uA, own) | at most 3 | 1.19 (ff_hot) | bootsw and fliparound, extracted | met |
+| phases_gap_min: least phase gap (ns, own) | at least 0.3 | 0.508 (ff_hot) | phasegen with bias and bootsw loads, extracted | met |
+| phases_gap_max: largest phase gap (ns, own) | at most 3 | 1.549 (ss_cold) | phasegen with bias and bootsw loads, extracted | met |
+| phases_t_reset: reset delay (ns, own) | 80 to 150 | 136.7 (ss_cold) | phasegen with bias and bootsw loads, extracted | met |
+| phases_sample_delay: clk falling to p1e falling (ns, own) | at most 1.5 | 0.892 (ss_cold) | phasegen with bias and bootsw loads, extracted | met |
+| phases_stretch: glitches in a stretched hold (own) | at most 0 | 0 | phasegen with bias and bootsw loads, extracted | met |
+| phases_powerup: phase errors at power-up (own) | at most 0 | 0 | phasegen with bias and bootsw loads, extracted | met |
+| phases_edge: slowest phase edge (ns, own) | at most 1 | 0.5323 (ss_cold) | phasegen with bias and bootsw loads, extracted | met |
+| phases_skew: largest skew of a phase and its complement (ns, own) | at most 0.3 | 0.201 (ss_cold) | phasegen with bias and bootsw loads, extracted | met |
+| phases_supply_current: phase generator supply current (uA, own) | at most 6 | 5.1 | phasegen with bias and bootsw loads, extracted | met |
+| mux_settle: pin settling (ns, own) | at most 1000 | 380.5 (ss_hot) | tmux with bias and phasegen, extracted | met |
+| mux_settle_mid: pin settling at mid-scale (ns, own) | at most 1000 | 633.5 (ss_cold) | tmux with bias and phasegen, extracted | met |
+| mux_ron: mux on-resistance (Ohm, own) | at most 15000 | 1.214e+04 (ss_cold) | tmux with bias and phasegen, extracted | met |
+| mux_pin_error: pin against vout into 10 MOhm (mV, own) | at most 1.5 | 1.098 (ss_cold) | tmux with bias and phasegen, extracted | met |
+| mux_bbm_gap: break-before-make gap (ns, own) | at least 0.1 | 0.798 (ff_hot) | tmux with bias and phasegen, extracted | met |
+| mux_kick: kick onto vout (mV, own) | at most 5 | 2.359 (ff_hot) | tmux with bias and phasegen, extracted | met |
+| mux_in0_capacitance: disabled mux on vout (fF, own) | at most 270 | 232.9 (ss_hot) | tmux with bias and phasegen, extracted | met |
+| powerdown_current: current in power-down (uA, own) | at most 1 | 0.5348 (tt) | whole circuit, drawn blocks extracted | met |
+| powerdown_wake: first valid sample after power-down (mV, own) | at most 1 | 0.001 (ff_hot) | whole circuit, drawn blocks extracted | met |
+| powerdown_stress: largest device voltage around pd edges (V, own) | at most 1.98 | 2.051 (ff_hot) | whole circuit, drawn blocks extracted | open |
+| mux_replica: bias replica against the bias diode (mV, own) | at most 20 | 12.73 (ss_cold) | tmux with bias and phasegen, extracted | met |
+| cable_held_change: held change with 100 pF parked at 0 V (mV, own) | at most 0.2 | 0.025 (ff_hot) | whole circuit, drawn blocks extracted | met |
+| cable_pin_error: pin error at the end of the first stretch (mV, own) | at most 1.7 | 1.446 (ss_cold) | whole circuit, drawn blocks extracted | met |
+| ota_pm_hold: hold-loop phase margin, OTA and bias (deg) | at least 60 | 69.57 (ff_hot) | OTA and bias, extracted | met |
+| ota_cxv: OTA inn to out (fF, own) | at most 1 | 0 | OTA, extracted | met |
+| sampler_cxv: sampler X to vout (fF, own) | at most 1 | 0.957 | fliparound, extracted | met |
+| sampler_phase_x: six phase lines onto X (fF, own) | at most 1 | 0 | fliparound, extracted | met |
 
-Three planted faults are caught in that run: the OTA's inputs swapped (`function_tt`), the
+Five planted faults are caught in that run: the OTA's inputs swapped (`function_tt`), the
 vout wire estimate typed in picofarads (the model's `model_settling`) and the sequencer's
-test-pin registers on the falling edge (`seq_bench`). A fourth, a pair drain crossed in the
-OTA's layout, is caught by LVS in `signoff/core.toml`.
+test-pin registers on the falling edge (`seq_bench`) in `signoff/crehold.toml`, a pair drain
+crossed in the OTA's layout in `signoff/core.toml` and S_rst wired to the bottom plate in the
+flip-around network's layout in `signoff/sampler.toml`, both caught by LVS.
+`signoff/blocks.toml` has no planted fault.
 
-An earlier comparison of the extracted core with the schematic, at commit d5eed58 before the
-reset delay and the test mux changed, showed the extraction moving the rows by little. The
-held error grew by 0.019 mV, the gain error by 0.006 % and the hold settling by 9 ns, and
-the supply rejection fell by 0.7 dB, while the phase margins rose by 0.5 to 0.6 degrees and
-the NMOS pole ratio by 0.03. The capacitance from `inn` to `out` extracts as zero, so the gain
-error keeps its finite-gain part alone.
+The gain error has two parts: the OTA's finite gain, and the capacitance from X to `vout`
+over Cs. The capacitance from `inn` to `out` of the extracted OTA reads zero (row `ota_cxv`),
+but the drawn sampler adds 0.957 fF from X to `vout` (row `sampler_cxv`), about 0.048 % of
+gain error over the 2 pF of Cs.
 
-The open rows are listed in `signoff/pending`, each with its reason and best figure. The
-two stress rows carry records of three attempts each (`doc/attempts/`). The short-stretch
-test-mode row has had no design attempt yet.
+The open rows are listed in `signoff/pending`, each with its reason and best figure. They
+are the four stress rows, one bump of the phase edges seen in four benches. `function_stress`
+and `switch_stress` carry two recorded attempts each (`doc/attempts/`), and
+`testmode_hold_request_stress` and `powerdown_stress` none of their own. The short-stretch
+row `testmode_error_short` is met since its first recorded attempt
+(`doc/attempts/testmode-error-short-1.md`).
 
-Two make targets outside CI close the corners on the same netlists. `make mismatch` runs the
-offset bench with 30 fixed seeds at ss_cold, ss_hot and ff_hot, where mean plus and minus
-3 sigma stays within 2.98 to 5.41 mV, and the held and psrr benches with 10 seeds at their
-worst corner, where the worst seed reads 0.108 mV of held error, 0.160 % of gain error and
-41.0 dB of supply rejection. No row is missed (`doc/mismatch.md`, at commit aff044f, before the
-reset delay became a current ramp and the test mux gained its series resistor, neither of
-which it was run on again). `make crossings` runs every block bench and the function bench
-where the supply, temperature and passive ranges cross outside the locked corners
-(`doc/crossings.md`). The function row reads 4.3 to 4.9 mV there, and the reset delay
-93 to 121 ns. Only the two open stress rows miss, and the phase generator's supply current,
-a row set at tt, reads 7.9 uA at ff, high R and C, 1.98 V, 125 C.
+Two make targets outside CI close the corners. `make mismatch` runs the offset bench with 30
+fixed seeds at ss_cold, ss_hot and ff_hot, where mean plus and minus 3 sigma stays within
+2.945 to 5.637 mV, and the held and psrr benches with 10 seeds at their worst corner, where
+the worst seed reads 0.113 mV of held error, 0.197 % of gain error and 41.7 dB of supply
+rejection. No row is missed (`doc/mismatch.md`, at commit f558ef4, with ota, bias,
+fliparound, phasegen and tmux extracted). `make crossings` runs every block bench and the
+function bench where the supply, temperature and passive ranges cross outside the locked corners
+(`doc/crossings.md`, at commit 96ffc85, with the OTA and bias extracted and the sampler,
+phase generator and test mux as schematics; it was not run on them drawn). The
+function row reads 4.3 to 4.9 mV there, and the reset delay 93 to 121 ns. The two stress
+rows and the OTA's stretch rows miss there as at the corners, and the phase generator's
+supply current, a row set at tt, reads 7.9 uA at ff, high R and C, 1.98 V, 125 C. No other
+row misses.
 
 The design review is `doc/design_review.rst`, the design notes are in `doc/notes/`, and the
 sizing table is `doc/sizing-table.md`.
+
+The function bench at tt, drawn from the same CI run's waves (`benches/plot_function.py`):
 
 ![Function bench at tt](doc/plots/function_tt.png)
 
@@ -205,17 +255,17 @@ sizing table is `doc/sizing-table.md`.
 
 You need ngspice 45, Magic, Netgen and KLayout, the SKY130 kit under `$PDK_ROOT`, Icarus
 Verilog 13 (the release of ngspice's `libvvp`), Yosys, OpenROAD with its flow scripts in
-`$FLOW_HOME`, Python 3 with the venv module, and the `signoff` command, which is the project's sign-off tool and
-judges every figure against the specification's limits. Only a run whose last line is
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the open list in
-`signoff/pending`.
+`$FLOW_HOME`, Python 3 with the venv module, and the `signoff` command, which is the project's
+sign-off tool and judges every figure against the specification's limits. Only a run whose last
+line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the open
+list in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make sim` | draws the core, runs the function bench at tt and draws `doc/plots/function_tt.png` (vin, vout and the phases) |
-| `make test` | runs the unit tests, draws the core and the sampler, runs `signoff run` on `signoff/core.toml`, `signoff/sampler.toml` and `signoff/crehold.toml`, and prints `signoff/pending` |
-| `make layout` | builds the OTA, bias, bootsw and fliparound GDS in `build/layout/` from their Magic scripts |
-| `make layout-plots` | redraws `doc/plots/CELL_layout.png` for each drawn cell |
+| `make sim` | draws every block, compiles the sequencer, runs the function bench at tt and draws `doc/plots/function_tt.png` (vin, vout and the phases) |
+| `make test` | runs the unit tests, draws every block, compiles the sequencer, runs `signoff run` on `signoff/core.toml`, `signoff/sampler.toml`, `signoff/blocks.toml` and `signoff/crehold.toml` (it stops if `signoff/` holds another configuration), and prints `signoff/pending` |
+| `make layout` | builds the ota, bias, bootsw, fliparound, phasegen (with its driver cell) and tmux GDS in `build/layout/` from their Magic scripts |
+| `make layout-plots` | redraws `doc/plots/CELL_layout.png` for each of the six drawn cells, with the Python in `PYTHON_EXE`, which needs the klayout module |
 | `make mismatch` | runs the offset, held and psrr benches under mismatch at the slow and fast corners and rewrites `doc/mismatch.md` |
 | `make crossings` | runs each block bench at the crossings of the supply, temperature and passive ranges and rewrites `doc/crossings.md` |
 | `make sizing` | characterises the kit devices at every corner and rebuilds `doc/sizing-table.md` |
@@ -223,16 +273,17 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the
 | `make model-records` | runs the model at the four corners and rewrites `doc/model-records.md` and its plots |
 | `make sequencer` | compiles the sequencer's RTL for ngspice's d_cosim |
 | `make seq` | runs the sequencer's Icarus bench and reset test |
-| `make datasheet` | rewrites the datasheet's tables and the supply rejection plot from the last `make test` |
+| `make datasheet` | rewrites the datasheet's tables from the four sign-off runs of the last `make test`, and the supply rejection plot (`RUN="..."` names the run) |
 | `make flow` | takes the sequencer through the stock OpenROAD flow and prints its violations and slack |
 
 Each command builds `.venv` from `requirements.txt` when it is missing, so a fresh clone
-needs no other step. On a clean clone with an empty HOME, `make sim` built the venv, the
-layouts and the sequencer and passed in 133 s on 2026-12-25 at commit 4aca4fc, and in an
-earlier test it stopped with an error when its deck was broken. `bash .ci/run` installs the system packages it needs and runs `make test`, as CI
-does. On a clean clone with an empty HOME it took 1,511 s of wall time on 8 cores
-on 2026-12-25 at commit 4b0830a, passed 196 unit tests and ended SIGNOFF PASS for
-`signoff/core.toml` and SIGNOFF OPEN for `signoff/crehold.toml`, with every failing item on
+needs no other step. `make sim` was last run on a clean clone with an empty HOME at commit
+4aca4fc, when only the OTA and bias were drawn: it built the venv, the layouts and the
+sequencer and passed in 133 s. It has not been run on a clean clone since. `bash .ci/run`
+installs the system packages it needs and runs `make test`, as CI does. On a clean clone with
+an empty HOME it took 5,199 s of wall time on 8 cores on 2026-12-26 at commit 67f31dc, passed
+224 unit tests, and ended SIGNOFF PASS for `signoff/core.toml`, `signoff/sampler.toml` and
+`signoff/blocks.toml` and SIGNOFF OPEN for `signoff/crehold.toml`, with every failing item on
 the open list. Signoff runs the benches in parallel, so a machine with fewer cores takes
 longer.
 
@@ -245,9 +296,9 @@ longer.
 | tb/ | the sequencer's Icarus bench, reset test and their script |
 | flow/ | the sequencer's stock-flow script, constraints and figure reader |
 | model/ | the Python model, its block decks, its command bench and the long records |
-| layout/ | the Magic scripts that draw the OTA, the bias mirror, the bootstrapped switch and the flip-around network |
+| layout/ | the Magic scripts that draw the OTA, the bias mirror, the bootstrapped switch, the flip-around network, the phase generator and its driver cell, and the test mux, with their shared procedures |
 | benches/ | ngspice decks and their post scripts |
 | sizing/ | the inversion-level sizing code and its characterisation decks |
-| signoff/ | the sign-off configurations (crehold for the whole circuit, core for the drawn OTA and bias, sampler for the drawn switch and flip-around network), the locked limits and the open list |
+| signoff/ | the sign-off configurations (crehold for the whole circuit, core for the drawn OTA and bias, sampler for the drawn switch and flip-around network, blocks for the drawn phase generator and test mux), the locked limits and the open list |
 | tests/ | unit tests, their cases and the planted faults |
 | doc/ | datasheet, tester procedure, design review, design notes, attempt records, sizing, mismatch, crossings and model tables, and plots |
