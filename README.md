@@ -91,16 +91,17 @@ cell is not drawn yet.
 | tmux | pass band | each 160 um gate as 32 fingers of 5 um, the series resistor at the `in0` end, the two 10 um in1 gates in the same row, the replica's 4/4 um devices facing each other |
 | tmux | logic | decode, break-before-make and drivers as one row of columns, the two small MIMs under their NAND stacks |
 
-The schematics hold exactly the drawn devices, one instance a finger, with the pair's
-shorted dummies and the MIM units, and the drawn blocks carry no wire estimates. The
-capacitance between `inn` (X) and `out` of the OTA, which adds `Cxv/Cs` to the gain error, is
-read from the simulated netlist as the own row `ota_cxv`. In the sampler the same script reads
-the capacitance from X to `vout` (own row `sampler_cxv`, mostly the facing stripes of S_rst)
-and the sum from the six phase lines onto X (own row `sampler_phase_x`). S_rst's
-on-resistance reads 299.9 Ohm at ss_hot against its 300 Ohm bound on the C-only extraction
-that sign-off uses (CI run at commit 67f31dc). The switch bench on an RC extraction of the
-same layout read 328 Ohm at ss_hot, from the resistance of its stripes, vias and straps
-(commit 8e09313, outside sign-off; `doc/notes/bootsw-drawn-gate-load.md`).
+The schematics hold exactly the drawn devices, one instance a finger, with the pair's shorted
+dummies and the MIM units, and the drawn blocks carry no wire estimates. The capacitance
+between `inn` (X) and `out` of the OTA, which adds `Cxv/Cs` to the gain error, is read from the
+simulated netlist as the own row `ota_cxv`, and it reads zero. In the sampler the same script
+reads the capacitance from X to `vout` (own row `sampler_cxv`), 0.957 fF, mostly the facing
+stripes of S_rst, which adds about 0.048 % of gain error over the 2 pF of Cs, and the sum from
+the six phase lines onto X (own row `sampler_phase_x`), which reads zero (both in the CI run at
+commit 67f31dc). S_rst's on-resistance reads 299.9 Ohm at ss_hot against its 300 Ohm bound on
+the C-only extraction that sign-off uses (CI run at commit 67f31dc). The switch bench on an RC
+extraction of the same layout read 328 Ohm at ss_hot, from the resistance of its stripes, vias
+and straps (commit 8e09313, outside sign-off; `doc/notes/bootsw-drawn-gate-load.md`).
 
 The function and offset decks probe the sampler's inner nets through `xdut`, a level that
 signoff does not rename when it extracts fliparound (`xsin.g` becomes `xsin_g`), so each probe
@@ -217,11 +218,6 @@ test-pin registers on the falling edge (`seq_bench`) in `signoff/crehold.toml`, 
 crossed in the OTA's layout in `signoff/core.toml` and S_rst wired to the bottom plate in the
 flip-around network's layout in `signoff/sampler.toml`, both caught by LVS.
 `signoff/blocks.toml` has no planted fault.
-
-The gain error has two parts: the OTA's finite gain, and the capacitance from X to `vout`
-over Cs. The capacitance from `inn` to `out` of the extracted OTA reads zero (row `ota_cxv`),
-but the drawn sampler adds 0.957 fF from X to `vout` (row `sampler_cxv`), about 0.048 % of
-gain error over the 2 pF of Cs.
 
 The open rows are listed in `signoff/pending`, each with its reason and best figure. They
 are the four stress rows, one bump of the phase edges seen in four benches. `function_stress`
